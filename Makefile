@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all test pytest signoff nodeset npn plots clean
+.PHONY: all test pytest signoff kit-rules nodeset npn plots clean
 
 # -----------------------------------------------------------------------------
 # Main job: the macro at the typical corner
@@ -27,6 +27,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+kit-rules:
+	$(PYTHON) -m vref.kit_rules build/gds/vref_core.gds
+
 signoff:
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -42,6 +45,15 @@ nodeset:
 
 npn:
 	$(PYTHON) spice/gen_npn_array.py
+
+# Core layout, and its datasheet picture
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/vref_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_core.py
 
 # Committed datasheet plot, from the trim_tc run of the main job
 plots: all
