@@ -2,15 +2,11 @@
 # =============================================================================
 # trim_tc.py  Production trim and temperature sweep of one sample
 # =============================================================================
-"""Command bench: the production trim of one sample, then its drift.
+"""Command bench: the production trim of one sample, then its drift."""
 
-The first ngspice process measures VREF at 27 C at mid code, as the tester
-does, and the trim calculator picks the code against the typical VR0. The
-second process measures mid code again, which must agree with the first
-within 1 uV, switches to the chosen code and sweeps -40 to 125 C.
-"""
-
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,24 +15,37 @@ from vref import spicerun, tc, trim
 from vref.target import VR0_TYPICAL
 
 ROOT = Path(__file__).resolve().parent.parent
-REPRODUCE_V = 1e-6
 
-# One operating point at 27 C, then DC sweeps of temperature from 25 C up and
-# down in 5 C steps, each started from the nodesets. A sweep that steps into
-# a false solution (seen at the slow corner, with the op-amp inputs balanced
-# and VREF several percent off) shows as a jump, and fails the sample.
+# Agreement between processes and analyses
+REPRODUCE_V = 1e-6
+SETTLED_V   = 20e-6
+DRIFT_V     = 1e-6
+
+# Code change: the pins ramp in 1 us from 1 us on, and the last microsecond
+# of 11 us is kept. Edges of 10 ns stopped a fast_hot sample at code 0 with a
+# time step too small in the npn array, so the ramp is kept slow.
+EDGE_AT     = 1e-6
+EDGE        = 1e-6
+KEPT_FROM   = 10e-6
+STOP        = 11e-6
+TIME_STEP   = 20e-9
+
+# Starting values of the two mid-code processes
 CORNER_NODESETS = {"slow_cold": "benches/nodeset_slow_cold.inc", "fast_hot": "benches/nodeset_fast_hot.inc"}
+
+# Temperature sweeps run from 25 C up and down. A sweep that steps into a
+# false solution (seen at the slow corner, with the op-amp inputs balanced and
+# VREF several percent off) shows as a jump, and fails the sample.
 SWEEP_START = 25.0
-SWEEP_STEP = 5.0
-JUMP_V = 1e-3
+JUMP_V      = 1e-3
 
 # The ec mirror of the curvature branch, one of its four output units
 MIRROR = "@n.xdut.xloop.xcurv.xmo1.nsg13_hv_nmos[vdss]"
-EC = "v(xdut.xloop.xcurv.ec)"
+EC     = "v(xdut.xloop.xcurv.ec)"
 
 CIRCUIT = """
 .include "{root}/spice/vref_top.spice"
-.include "{root}/{nodesets}"
+.include "{nodesets}"
 
 * Supply and pins through their source impedance
 vsupply supply 0 {{vdd}}
@@ -47,23 +56,50 @@ cload vref 0 10p
 """
 
 
-def circuit():
-    lines = []
-    for bit, level in enumerate(trim.bits(trim.MID_CODE)):
-        lines.append(f"vtrim{bit} pin{bit} 0 {{vdd*{level}}}")
-        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+@dataclass
+class Settled:
+    """Node voltages at the end of the code change, and VREF over the kept window."""
+    nodes: dict
+    vref: np.ndarray
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def circuit(pins, nodesets):
+    return CIRCUIT.format(root=ROOT, nodesets=nodesets, pins="\n".join(pins))
+
+
+def held_pins(code):
+    pins = []
+    for bit, level in enumerate(trim.bits(code)):
+        pins.append(f"vtrim{bit} pin{bit} 0 {{vdd*{level}}}")
+        pins.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    return pins
+
+
+def switched_pins(before, after):
+    pins = []
+    for bit, (old, new) in enumerate(zip(trim.bits(before), trim.bits(after))):
+        pins.append(f"vtrim{bit} pin{bit} 0 dc {{vdd*{old}}} "
+                    f"pwl(0 {{vdd*{old}}} {EDGE_AT:g} {{vdd*{old}}} {EDGE_AT + EDGE:g} {{vdd*{new}}})")
+        pins.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    return pins
+
+
+def corner_nodesets():
     corner = spicerun.environment_value("SIGNOFF_CORNER")
-    nodesets = CORNER_NODESETS.get(corner, "benches/nodeset.inc")
-    return CIRCUIT.format(root=ROOT, nodesets=nodesets, pins="\n".join(lines))
+    return ROOT / CORNER_NODESETS.get(corner, "benches/nodeset.inc")
 
 
-def supply_volts():
-    return float(spicerun.environment_value("SIGNOFF_VDD"))
-
+# -----------------------------------------------------------------------------
+# Processes
+# -----------------------------------------------------------------------------
 
 def measure():
     """First process: VREF at 27 C at mid code."""
-    deck = circuit() + """
+    deck = circuit(held_pins(trim.MID_CODE), corner_nodesets()) + """
 .control
 option temp=27
 op
@@ -75,30 +111,112 @@ print vref_mid
     return trim.read_measurement(text, "vref_mid")
 
 
-def sweep(code):
-    """Second process: mid code again, the chosen code at 27 C, then the sweeps."""
-    retrim = "\n".join(f"alter vtrim{bit} dc = {level * supply_volts()}"
-                       for bit, level in enumerate(trim.bits(code)))
-    deck = circuit() + f"""
+def change_code(code):
+    """Second process: mid code again, then the pins switched to the code in a transient."""
+    deck = circuit(switched_pins(trim.MID_CODE, code), corner_nodesets()) + f"""
 .control
-save v(vref) {EC} {MIRROR}
 option temp=27
 op
 let vref_mid_again = v(vref)
 print vref_mid_again
-{retrim}
+option noinit
+tran {TIME_STEP:g} {STOP:g} {KEPT_FROM:g}
+set filetype=binary
+write settled.raw
+.endc
+"""
+    text = spicerun.run("trim_change", deck)
+    raw = spicerun.run_folder() / "settled.raw"
+    settled = read_settled(raw)
+    check_drift(settled)
+
+    # The raw file holds every node over the kept window, about 1.5 MB a
+    # sample, so it is removed once read. settled.inc keeps the final state.
+    raw.unlink()
+    return text, settled
+
+
+def sweep(code, nodesets):
+    """Third process: the chosen code at 27 C from the settled state, then the sweeps."""
+    deck = circuit(held_pins(code), nodesets) + f"""
+.control
+save v(vref) {EC} {MIRROR}
+option temp=27
 op
 let vref_trimmed = v(vref)
 let ec_headroom_27 = {EC} - {MIRROR}
 print vref_trimmed ec_headroom_27
-dc temp {SWEEP_START:g} {tc.HIGH:g} {SWEEP_STEP:g}
+dc temp {SWEEP_START:g} {tc.HIGH:g} {tc.STEP:g}
 wrdata hot.txt v(vref) {EC} {MIRROR}
-dc temp {SWEEP_START:g} {tc.LOW:g} {-SWEEP_STEP:g}
+dc temp {SWEEP_START:g} {tc.LOW:g} {-tc.STEP:g}
 wrdata cold.txt v(vref) {EC} {MIRROR}
 .endc
 """
     return spicerun.run("trim_sweep", deck)
 
+
+# -----------------------------------------------------------------------------
+# Settled state
+# -----------------------------------------------------------------------------
+
+def read_settled(path):
+    """The last point of every node voltage in a binary raw file, and VREF over all points."""
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise spicerun.SimulationError(f"{path.name} is not a binary raw file")
+    lines = head.decode(errors="replace").split("\n")
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise spicerun.SimulationError(f"{path.name} gives no variable or point count") from None
+    if fields.get("Flags", "").strip() != "real" or points < 2:
+        raise spicerun.SimulationError(f"{path.name} holds {points} points of kind '{fields.get('Flags', '').strip()}'")
+    start = lines.index("Variables:") + 1
+    variables = [lines[start + index].split() for index in range(count)]
+    if len(body) < 8 * count * points:
+        raise spicerun.SimulationError(f"{path.name} is cut short")
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    if abs(values[-1, 0] - STOP) > TIME_STEP:
+        raise spicerun.SimulationError(f"{path.name} ends at {values[-1, 0] * 1e6:g} us, not {STOP * 1e6:g} us")
+
+    nodes, vref = {}, None
+    for (_, name, kind), column in zip(variables, values.T):
+        if kind != "voltage":
+            continue
+        node = re.sub(r"^v\((.*)\)$", r"\1", name)
+        nodes[node] = float(column[-1])
+        if node == "vref":
+            vref = column.copy()
+    if vref is None:
+        raise spicerun.SimulationError(f"{path.name} holds no v(vref)")
+    return Settled(nodes, vref)
+
+
+def write_nodesets(code, settled):
+    """Nodesets of every circuit node of the sample at its code, from its own transient."""
+    # An operating point solved straight after the code change, from the
+    # corner's mid-code nodesets, can fail far from mid code. The sweep process
+    # starts from this sample's own settled state instead. The nodesets are
+    # released before the solution, which must agree with the transient.
+    # Device-internal nodes (name#node) cannot be named in a nodeset, and
+    # ngspice would ignore them with a warning, so they are left out.
+    lines = [f"* Settled state of this sample at code {code}, written by trim_tc"]
+    for node, volts in settled.nodes.items():
+        if "#" not in node:
+            lines.append(f".nodeset v({node})={volts:.10g}")
+    if len(lines) < 2:
+        raise spicerun.SimulationError("the code change left no node to start from")
+    path = spicerun.run_folder() / "settled.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
 
 def load_sweep(name):
     """Temperature, VREF and ec headroom of a sweep, checked for jumps."""
@@ -108,7 +226,7 @@ def load_sweep(name):
     celsius, volts, headroom = data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
     jump = np.max(np.abs(np.diff(volts, 2)))
     if jump > JUMP_V:
-        raise spicerun.SimulationError(f"{name} jumps by {jump * 1e3:.2f} mV between 5 C steps, "
+        raise spicerun.SimulationError(f"{name} jumps by {jump * 1e3:.2f} mV between {tc.STEP:g} C steps, "
                                        "a false operating point")
     return celsius, volts, headroom
 
@@ -119,7 +237,24 @@ def check_reproduced(name, again, vref_mid):
                                        f"{(again - vref_mid) * 1e6:.3f} uV from the first")
 
 
+def check_drift(settled):
+    drift = float(np.ptp(settled.vref))
+    if drift > DRIFT_V:
+        raise spicerun.SimulationError(f"VREF still moves by {drift * 1e6:.3f} uV at the end of the code change")
+
+
+def check_settled(settled, trimmed):
+    if abs(settled.vref[-1] - trimmed) > SETTLED_V:
+        raise spicerun.SimulationError(f"the operating point at the chosen code gives {trimmed:.9f} V, "
+                                       f"{(trimmed - settled.vref[-1]) * 1e6:.3f} uV from the settled transient")
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
 def main():
+    # Tester's measurement and code
     vref_mid = measure()
     print(f"vref_untrimmed_v = {vref_mid:.7f}")
     print(f"untrimmed_error_pct = {(vref_mid / VR0_TYPICAL - 1) * 100:.4f}")
@@ -127,9 +262,13 @@ def main():
     chosen = trim.choose_code(vref_mid, VR0_TYPICAL)
     print(f"code = {chosen.code}")
 
-    text = sweep(chosen.code)
+    # Code change, then the sweeps from the settled state
+    text, settled = change_code(chosen.code)
     check_reproduced("second", spicerun.value(text, "vref_mid_again"), vref_mid)
+
+    text = sweep(chosen.code, write_nodesets(chosen.code, settled))
     trimmed = spicerun.value(text, "vref_trimmed")
+    check_settled(settled, trimmed)
     print(f"trimmed_error_pct = {(trimmed / VR0_TYPICAL - 1) * 100:.4f}")
 
     hot = load_sweep("hot.txt")
@@ -137,20 +276,18 @@ def main():
     if abs(hot[1][0] - cold[1][0]) > REPRODUCE_V:
         raise spicerun.SimulationError(f"the two sweeps start {abs(hot[1][0] - cold[1][0]) * 1e6:.3f} uV apart")
 
-    points = {27.0: trimmed}
+    # Box over every swept point
+    points = {tc.NOMINAL: trimmed}
     headroom = [spicerun.value(text, "ec_headroom_27")]
     for celsius, volts, room in (hot, cold):
         headroom += list(room)
         for temperature, value in zip(celsius, volts):
             points[round(float(temperature), 6)] = float(value)
-    wanted = tc.sweep_temperatures()
-    missing = [temperature for temperature in wanted if temperature not in points]
-    if missing:
-        raise spicerun.SimulationError(f"the sweeps miss {', '.join(f'{t:g}' for t in missing)} C")
 
-    volts = [points[temperature] for temperature in wanted]
-    print(f"tc_ppm = {tc.box_tc_ppm(wanted, volts):.3f}")
-    print(f"peak_to_peak_mv = {tc.peak_to_peak_mv(wanted, volts):.4f}")
+    celsius = sorted(points)
+    volts = [points[temperature] for temperature in celsius]
+    print(f"tc_ppm = {tc.box_tc_ppm(celsius, volts, grid=tc.sweep_temperatures()):.3f}")
+    print(f"peak_to_peak_mv = {tc.peak_to_peak_mv(celsius, volts):.4f}")
     print(f"ec_headroom_v = {min(headroom):.4f}")
     return 0
 

@@ -39,10 +39,78 @@ The residue after trim is at most half a step, 0.068 %, for an unclamped code.
 3 Verification
 --------------
 
-The ``trim_tc`` bench runs exactly this procedure on 40 fixed-seed mismatch
-samples at each corner. Its first ngspice process measures VREF at mid code at
-27 C, the calculator picks the code, and later processes repeat the mid-code
-measurement, which must agree within 1 uV, before they take VREF at the
-chosen code from -40 to 125 C in 15 C steps and at 115 C. The bench prints
-the untrimmed VREF, the code, the trimmed error at 27 C and the box-method
-temperature coefficient.
+The ``trim_tc`` bench runs this procedure on 40 fixed-seed mismatch samples
+at each corner, in three ngspice processes. The first measures VREF at mid
+code at 27 C, starting from the corner's nodesets, and the trim calculator
+picks the code. The second repeats the mid-code measurement and then changes
+the code as a tester does. The TRIM pins, driven through their 1 kOhm source
+impedance, ramp to the chosen code in 1 us, and the transient runs on for
+9 us after the ramp. The settled voltage of every circuit node of that run is
+written as a nodeset for the third process, which solves the operating point
+at the chosen code at 27 C and then sweeps temperature in 5 C steps from
+25 C up to 125 C and from 25 C down to -40 C.
+
+The third process starts from the sample's own state at its own code, because
+an operating point solved directly after a code change, from the mid-code
+nodesets, can fail far from mid code. Device-internal nodes cannot be named
+in a nodeset and are left to the solver. The nodesets are released before the
+solution converges, so the result is checked against the transient. Ramps of
+10 ns stopped the transient with a time step too small at code 0, which is
+why the pins ramp in 1 us.
+
+A sample fails, and the bench exits with an error, when any check in the
+table below is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Check
+     - Limit
+   * - VREF at mid code, second process against the first
+     - 1 uV
+   * - VREF drift over the last 1 us of the code change
+     - 1 uV
+   * - VREF at the chosen code, 27 C, operating point against the settled
+       transient
+     - 20 uV
+   * - VREF at 25 C, hot sweep against cold sweep
+     - 1 uV
+   * - Second difference of VREF between 5 C steps (a jump to a false
+       operating point)
+     - 1 mV
+   * - Swept temperatures
+     - every 5 C from -40 to 125 C, and 27 C
+
+The box method takes every swept point, 35 in all, and divides the span of
+VREF by VREF at 27 C and by 165 C. The bench prints the figures in the table
+below for each sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 55 15
+
+   * - Figure
+     - Meaning
+     - Unit
+   * - ``vref_untrimmed_v``
+     - VREF at mid code, 27 C
+     - V
+   * - ``untrimmed_error_pct``
+     - VREF at mid code against the typical VR0
+     - %
+   * - ``code``
+     - Chosen trim code
+     -
+   * - ``trimmed_error_pct``
+     - VREF at the chosen code, 27 C, against the typical VR0
+     - %
+   * - ``tc_ppm``
+     - Box-method temperature coefficient, -40 to 125 C
+     - ppm/C
+   * - ``peak_to_peak_mv``
+     - Span of VREF over the swept points
+     - mV
+   * - ``ec_headroom_v``
+     - Least drain headroom of the ec mirror at 27 C and at every swept point
+     - V
