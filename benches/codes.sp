@@ -11,7 +11,7 @@
 .include ../spice/vref_startup.spice
 .include vr0.inc
 .include nodeset.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(supply) v(vref) v(xdut.xloop.g1) v(xdut.xloop.xcore.c2)
 
 * -----------------------------------------------------------------------------

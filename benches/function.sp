@@ -7,7 +7,7 @@
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * Supply and pins through their source impedance
 vsupply supply 0 pwl(0 0 10u {vdd})

@@ -10,7 +10,7 @@ startup_offset: start-up with 4 sigma of op-amp input offset
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * -----------------------------------------------------------------------------
 * Case settings

@@ -22,12 +22,13 @@ SETTLED_V   = 20e-6
 DRIFT_V     = 1e-6
 
 # Code change: the pins ramp in 1 us from 1 us on, and the last microsecond
-# of 11 us is kept. Edges of 10 ns stopped a fast_hot sample at code 0 with a
-# time step too small in the npn array, so the ramp is kept slow.
+# of 31 us is kept. Edges of 10 ns stopped a fast_hot sample at code 0 with a
+# time step too small in the npn array, so the ramp is kept slow. With the
+# drawn core's wiring, VREF still moved by 1.2 uV at 11 us at fast_hot.
 EDGE_AT     = 1e-6
 EDGE        = 1e-6
-KEPT_FROM   = 10e-6
-STOP        = 11e-6
+KEPT_FROM   = 30e-6
+STOP        = 31e-6
 TIME_STEP   = 20e-9
 
 # Starting values of the two mid-code processes
@@ -196,19 +197,24 @@ def read_settled(path):
 
 
 def write_nodesets(code, settled):
-    """Nodesets of every circuit node of the sample at its code, from its own transient."""
+    """Nodesets of the sample at its code, from its own transient, on the corner file's nodes."""
     # An operating point solved straight after the code change, from the
     # corner's mid-code nodesets, can fail far from mid code. The sweep process
     # starts from this sample's own settled state instead. The nodesets are
     # released before the solution, which must agree with the transient.
-    # Device-internal nodes (name#node) cannot be named in a nodeset, and
-    # ngspice would ignore them with a warning, so they are left out.
+    # They name the nodes that the corner's file names, with this sample's
+    # values. Nodesets on every node of the drawn core (its resistor chains
+    # and device terminals) stopped the operating point at fast_hot in gmin
+    # and source stepping, where these nodes alone solve at once.
+    wanted = set(re.findall(r"(?m)^\.nodeset v\(([^)]*)\)", corner_nodesets().read_text()))
     lines = [f"* Settled state of this sample at code {code}, written by trim_tc"]
     for node, volts in settled.nodes.items():
-        if "#" not in node:
+        if node in wanted:
             lines.append(f".nodeset v({node})={volts:.10g}")
-    if len(lines) < 2:
-        raise spicerun.SimulationError("the code change left no node to start from")
+    missing = wanted - set(settled.nodes)
+    if missing:
+        raise spicerun.SimulationError(f"the code change gives no value for {len(missing)} nodes, "
+                                       f"such as {sorted(missing)[0]}")
     path = spicerun.run_folder() / "settled.inc"
     path.write_text("\n".join(lines) + "\n")
     return path

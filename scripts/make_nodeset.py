@@ -19,6 +19,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vref import spicerun  # noqa: E402
+
 # Settled states at the trim temperature, 27 C, at the corners' process and
 # supply; the plain decks include the typical one
 OUTPUTS = {"typ": ROOT / "benches/nodeset.inc",
@@ -37,6 +40,14 @@ CORNER_OUTPUT = ROOT / "benches/nodeset_corners.inc"
 # decoder's nets are kept at mid code: without them the operating point
 # needs the slow transient fallback even at mid code.
 SKIPPED = (".dt", ".s1", ".t")
+
+# Inside the core only the nets that the drawn core labels are kept. The
+# extracted core names its resistor chains' inner nets by place, and a nodeset
+# on a net that is not there is an error in ngspice.
+CORE = "xdut.xloop.xcore."
+CORE_NETS = {"q1c", "q2c", "q3col", "e2", "e3", "c2"}
+
+# Resistor joints stop a KLU run (vref.spicerun.nodeset_allowed).
 
 
 def final_state(raw):
@@ -66,6 +77,10 @@ def settle(corner, celsius):
 
 def kept(name):
     net = name[2:-1]
+    if net.startswith(CORE) and net[len(CORE):] not in CORE_NETS:
+        return False
+    if not spicerun.nodeset_allowed(net):
+        return False
     return (name == "v(vref)" or name.startswith("v(xdut.")) and "#" not in net and not net.endswith(SKIPPED)
 
 

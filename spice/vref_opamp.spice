@@ -16,18 +16,57 @@ xm1b d1 g1 tail vss sg13_hv_nmos w=20u l=5u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40
 * -----------------------------------------------------------------------------
 * Tail, load mirror, second stage and compensation
 * -----------------------------------------------------------------------------
-.subckt vref_opamp vdd vss tail d1 d2 out nbias
+.subckt vref_opamp vdd vss tail d1 d2 out nbias q3c
+
 * tail, 2.5 uA from nbias
-xm5 tail nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1 as=0.95p ad=0.95p ps=5.76u pd=5.76u
+xm5   tail  nbias vss  vss  sg13_hv_nmos w=2.5u l=4u  ng=1 as=0.95p ad=0.95p ps=5.76u  pd=5.76u
+
 * load mirror, long and wide to keep its offset share small
-xm3 d1 d2 vdd vdd sg13_hv_pmos w=16u l=4u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
-xm4 d2 d2 vdd vdd sg13_hv_pmos w=16u l=4u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
-* second stage, 6.5 uA with the divider, short for gm against the 10 pF load
-xm6 out d1 vdd vdd sg13_hv_pmos w=80u l=2u ng=1 as=30.4p ad=30.4p ps=160.76u pd=160.76u
-* sink, 4 uA from nbias
-xm7 out nbias vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-* 12 pF Miller capacitor for a loop crossing near 600 kHz
-* 23 kOhm moves the right-half-plane zero over to cancel the second-stage pole
-xrz d1 z vss rppd w=1u l=90u
-xcc z out cap_cmim w=90u l=90u
+xm3   d1    d2    vdd  vdd  sg13_hv_pmos w=16u  l=4u  ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+xm4   d2    d2    vdd  vdd  sg13_hv_pmos w=16u  l=4u  ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+
+* second stage, short for gm against the 10 pF load
+xm6   out   d1    vdd  vdd  sg13_hv_pmos w=80u  l=2u  ng=1 as=30.4p ad=30.4p ps=160.76u pd=160.76u
+* 2 uA sink; the divider draws the rest of M6's current. 4 uA put fast_hot
+* over the supply-current limit once the compensation branches were added.
+xm7   out   nbias vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
+
+* -----------------------------------------------------------------------------
+* Current-buffer compensation
+* -----------------------------------------------------------------------------
+* Cc returns to d1 through a common gate whose source s1 is held from ground.
+* Every node of the first stage follows VDD, because the core's loads hang
+* from it, so a capacitor to any of them couples the supply into VREF. The
+* branch on d2 matches the one on d1, so the mirror stays balanced.
+xmcg1 d1    vcg   s1   vss  sg13_hv_nmos w=8u   l=1u  ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+xmcg2 d2    vcg   s2   vss  sg13_hv_nmos w=8u   l=1u  ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+* 3 uA a side, long for matching; the current sets the inner loop's pole at s1
+xms1a s1    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+xms1b s1    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+xms1c s1    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+xms2a s2    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+xms2b s2    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+xms2c s2    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
+* gate bias, two diodes above ground, so s1 sits 0.65 to 0.9 V up
+xmpb  vcg   q3c   vdd  vdd  sg13_hv_pmos w=1u   l=16u ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+xmdb1 vcg   vcg   mid  vss  sg13_hv_nmos w=1u   l=4u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+xmdb2 mid   mid   vss  vss  sg13_hv_nmos w=1u   l=4u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+* 18 pF for a loop crossing near 500 kHz, bottom plate on VREF. The drawn
+* core's wiring took 12 pF from 61 to 47 degrees at typ; 18 pF gives 69.
+xcc   s1    out   cap_cmim w=110u l=110u
+* 4 pF damps the inner loop through M6, Cc and the common gate, which
+* otherwise crosses 0 dB again near 2.5 MHz. Bottom plate on VDD.
+xcd   d1    vdd   cap_cmim w=52u l=52u
+
+* -----------------------------------------------------------------------------
+* Headroom limiter
+* -----------------------------------------------------------------------------
+* Below about 2.2 V of VDD the npn collectors saturate, the core gives the
+* pair no differential signal and M6 would drive VREF far above its final
+* value. The tail collapses then (0.2 V, against 1.08 V or more in
+* regulation), so hold rises, d2 is pulled down and M3 turns M6 off.
+xmlp  hold  q3c   vdd  vdd  sg13_hv_pmos w=1u   l=16u ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+xmls  hold  tail  vss  vss  sg13_hv_nmos w=20u  l=1u  ng=1 as=7.6p  ad=7.6p  ps=40.76u pd=40.76u
+xmla  d2    hold  vss  vss  sg13_hv_nmos w=1u   l=8u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+
 .ends vref_opamp

@@ -6,7 +6,7 @@
 * -----------------------------------------------------------------------------
 .subckt vref_loop vdd vss amp_out vref ota_out fgate trim0 trim1 trim2 trim3 trim4
 xcore  vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c vref_core
-xamp   vdd vss tail d1 d2 amp_out nbias vref_opamp
+xamp   vdd vss tail d1 d2 amp_out nbias q3c vref_opamp
 xtrim  vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 vref_trim
 xcurv  vdd vss vref vb e vcas vt nbias ota_out fgate vref_curv
 xbias  vdd vss vref vcas q3c nbias vref_bias

@@ -20,6 +20,19 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulati
                     r"no such command|Unable to open|^Undefined parameter|failed!|Too (few|many) parameters")
 
 
+# Nets that join two resistors and nothing else: the segments of the core's
+# chains, the bias and start-up strings and R4. The kit's resistor model gives
+# such a net no diagonal entry, and under the KLU solver a nodeset on it stops
+# the run ("KLU mode cannot create a new element"). The drawn core's joints
+# carry wiring capacitance and are named by place, so they pass.
+RESISTOR_JOINT = re.compile(r"(^|\.)(rt\d+|r4[a-c]|pull\d+|(r1|r2|r5|rl1|rl2|ra|rb|rt)_\d+)$")
+
+
+def nodeset_allowed(node):
+    """Whether a nodeset may name NODE: no device-internal node, no resistor joint."""
+    return "#" not in node and not RESISTOR_JOINT.search(node)
+
+
 class SimulationError(RuntimeError):
     """ngspice did not give a usable result."""
 

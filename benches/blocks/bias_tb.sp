@@ -2,7 +2,7 @@ bias_tb
 * =============================================================================
 * bias_tb.sp  Bias block with a stand-in Q3 replica
 * =============================================================================
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .include ../../spice/vref_bias.spice
 
 * -----------------------------------------------------------------------------

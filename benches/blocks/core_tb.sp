@@ -1,7 +1,7 @@
 * vref_core testbench with an ideal op-amp and an ideal curvature current
 .include ../../spice/vref_npn_array.spice
 .include ../../spice/vref_core.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param rcurv=19k
 
 * stand-ins for the other blocks

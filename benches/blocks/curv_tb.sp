@@ -4,7 +4,7 @@ curv_tb: curvature-correction branch with a stand-in core
 * =============================================================================
 
 .include ../../spice/vref_curv.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * -----------------------------------------------------------------------------
 * Supply and fixed pins

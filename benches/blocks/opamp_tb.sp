@@ -2,7 +2,7 @@ opamp_tb
 * =============================================================================
 * opamp_tb.sp  Op-amp loop against a stand-in core
 * =============================================================================
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .include ../../spice/vref_opamp.spice
 
 .param ibscale=1 vdrop=0.8 vset=1.09 kcore=1.6

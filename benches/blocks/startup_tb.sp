@@ -3,7 +3,7 @@ startup_tb
 * startup_tb.sp  Start-up threshold, injection and supply ramps
 * =============================================================================
 .include ../../spice/vref_startup.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save i(vsweep) i(vsupplysweep) v(vrefshort) v(vreflong) v(vddshort) v(vddlong) i(vsupplyshort) v(xshort.enable)
 
 * -----------------------------------------------------------------------------

@@ -3,7 +3,7 @@ trim_tb
 * trim_tb.sp  Trim ladder and selector over all 32 codes
 * =============================================================================
 .include ../../spice/vref_trim.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * -----------------------------------------------------------------------------
 * Supply, core stand-ins and pins
