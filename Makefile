@@ -11,7 +11,7 @@ SIM     := signoff sim $(CONFIG)
 # -----------------------------------------------------------------------------
 # Main job: the macro at the typical corner
 # -----------------------------------------------------------------------------
-all:
+all: layout
 	$(SIM) vbe_fit --corner typ
 	$(SIM) function --corner typ
 	$(SIM) trim_tc --corner typ --samples 0
@@ -22,15 +22,15 @@ all:
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: pytest signoff
+test: pytest kit-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-kit-rules:
+kit-rules: layout
 	$(PYTHON) -m vref.kit_rules build/gds/vref_core.gds
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -56,7 +56,7 @@ layout-plot: layout
 	$(PYTHON) layout/plot_core.py
 
 # Committed datasheet plot, from the trim_tc run of the main job
-plots: all
+plots: all layout-plot
 	PYTHONPATH=. $(PYTHON) scripts/curve.py --plot doc/vref_temperature.png
 
 clean:

@@ -1,4 +1,7 @@
 * function: VREF at mid code after power-up
+* =============================================================================
+* function.sp  VREF at mid code after power-up
+* =============================================================================
 .include ../spice/vref_top.spice
 .include ../spice/vref_core.spice
 .include ../spice/vref_opamp.spice

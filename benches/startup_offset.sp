@@ -46,9 +46,12 @@ slow vref 0 holdlow 0 hold
 * -----------------------------------------------------------------------------
 * Offset cases and figures
 * -----------------------------------------------------------------------------
-* The offset is a threshold shift of both M1 halves of the input pair, 4 x
-* 0.78 mV from the op-amp's Monte Carlo run. reset clears every alter, so the
-* shift is applied again after each reset. The shift seen at the inputs is the
+* The offset is a threshold shift of M3, the load mirror's d1 side, which
+* moves the input-referred offset by -1.195 mV per mV at slow_cold. 4.35 mV
+* there is 5.2 mV at the inputs, 4 x 1.29 mV, the input offset sigma of the
+* op-amp with its compensation branches. M3 is used because the drawn core
+* renumbers the input pair's devices. reset clears every alter, so the shift
+* is applied again after each reset. The shift seen at the inputs is the
 * change of g1 - c2 against the run without offset, where the loop holds the
 * pair balanced. The 1 ms ramps limit the step to 0.2 us, because the loop
 * takes over abruptly near VDD = 1.8 V and longer steps fail to converge.
@@ -66,8 +69,7 @@ set worst = 0
 alterparam ramp = 10u
 alterparam hold_low = 0
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = 3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = 3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
 tran 0.1u 200u
 set reference = $curplot
 meas tran plus_settled_v avg v(vref) from=190u to=200u
@@ -79,8 +81,7 @@ echo "offset_plus_mv = $&offset_plus_mv"
 * Positive offset, VREF held low
 alterparam hold_low = 1
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = 3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = 3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
 tran 0.1u 150u
 meas tran plus_low_final_v find v(vref) at=150u
 meas tran plus_low_bottom_v min v(vref) from=140u to=150u
@@ -98,8 +99,7 @@ set lowest = "$&lowest_now"
 alterparam hold_low = 0
 alterparam ramp = 1m
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = 3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = 3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
 tran 1u 1.1m 0 0.2u
 meas tran plus_ramp_final_v find v(vref) at=1.1m
 meas tran plus_ramp_bottom_v min v(vref) from=1.09m to=1.1m
@@ -117,8 +117,7 @@ set lowest = "$&lowest_now"
 alterparam ramp = 10u
 alterparam hold_low = 0
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = -3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = -3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
 tran 0.1u 200u
 set reference = $curplot
 meas tran minus_settled_v avg v(vref) from=190u to=200u
@@ -130,8 +129,7 @@ echo "offset_minus_mv = $&offset_minus_mv"
 * Negative offset, VREF held low
 alterparam hold_low = 1
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = -3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = -3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
 tran 0.1u 150u
 meas tran minus_low_final_v find v(vref) at=150u
 meas tran minus_low_bottom_v min v(vref) from=140u to=150u
@@ -149,8 +147,7 @@ set lowest = "$&lowest_now"
 alterparam hold_low = 0
 alterparam ramp = 1m
 reset
-alter @n.xdut.xloop.xcore.xpair.xm1a.nsg13_hv_nmos[delvto] = -3.12m
-alter @n.xdut.xloop.xcore.xpair.xm1b.nsg13_hv_nmos[delvto] = -3.12m
+alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
 tran 1u 1.1m 0 0.2u
 meas tran minus_ramp_final_v find v(vref) at=1.1m
 meas tran minus_ramp_bottom_v min v(vref) from=1.09m to=1.1m

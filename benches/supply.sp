@@ -1,4 +1,7 @@
 * supply: idle supply current of the macro, from a power-up transient
+* =============================================================================
+* supply.sp  Idle supply current after power-up
+* =============================================================================
 * The current is read at rest, 120 us to 150 us after a 10 us supply ramp
 * from 0 V, so it includes whatever state the power-up leaves behind (a
 * start-up device still conducting would show here). No operating point is

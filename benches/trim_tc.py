@@ -44,6 +44,10 @@ JUMP_V      = 1e-3
 MIRROR = "@n.xdut.xloop.xcurv.xmo1.nsg13_hv_nmos[vdss]"
 EC     = "v(xdut.xloop.xcurv.ec)"
 
+# Collector and emitter of Q1, Q2, Q3 and the Qc group
+VCE_PAIRS = (("xcore.q1c", "e"), ("xcore.q2c", "xcore.e2"), ("xcore.q3col", "xcore.e3"), ("xcurv.qc", "xcurv.ec"))
+VCE_NODES = " ".join(f"v(xdut.xloop.{collector}) v(xdut.xloop.{emitter})" for collector, emitter in VCE_PAIRS)
+
 CIRCUIT = """
 .include "{root}/spice/vref_top.spice"
 .include "{nodesets}"
@@ -141,16 +145,17 @@ def sweep(code, nodesets):
     """Third process: the chosen code at 27 C from the settled state, then the sweeps."""
     deck = circuit(held_pins(code), nodesets) + f"""
 .control
-save v(vref) {EC} {MIRROR}
+save v(vref) {EC} {MIRROR} {VCE_NODES}
 option temp=27
 op
 let vref_trimmed = v(vref)
 let ec_headroom_27 = {EC} - {MIRROR}
 print vref_trimmed ec_headroom_27
+wrdata vce27.txt {VCE_NODES}
 dc temp {SWEEP_START:g} {tc.HIGH:g} {tc.STEP:g}
-wrdata hot.txt v(vref) {EC} {MIRROR}
+wrdata hot.txt v(vref) {EC} {MIRROR} {VCE_NODES}
 dc temp {SWEEP_START:g} {tc.LOW:g} {-tc.STEP:g}
-wrdata cold.txt v(vref) {EC} {MIRROR}
+wrdata cold.txt v(vref) {EC} {MIRROR} {VCE_NODES}
 .endc
 """
     return spicerun.run("trim_sweep", deck)
@@ -224,17 +229,25 @@ def write_nodesets(code, settled):
 # Checks
 # -----------------------------------------------------------------------------
 
+def highest_vce(data, first):
+    """Highest collector-emitter voltage of the pairs, from wrdata columns (scale, value) on."""
+    values = data[:, first::2]
+    if values.shape[1] != 2 * len(VCE_PAIRS):
+        raise spicerun.SimulationError(f"the sweep holds {values.shape[1]} of {2 * len(VCE_PAIRS)} VCE nodes")
+    return float(np.max(values[:, 0::2] - values[:, 1::2]))
+
+
 def load_sweep(name):
-    """Temperature, VREF and ec headroom of a sweep, checked for jumps."""
+    """Temperature, VREF, ec headroom and highest VCE of a sweep, checked for jumps."""
     data = np.loadtxt(spicerun.run_folder() / name, ndmin=2)
-    if data.shape[1] < 6 or data.shape[0] < 3:
+    if data.shape[1] < 6 + 4 * len(VCE_PAIRS) or data.shape[0] < 3:
         raise spicerun.SimulationError(f"{name} holds too few points or columns")
     celsius, volts, headroom = data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
     jump = np.max(np.abs(np.diff(volts, 2)))
     if jump > JUMP_V:
         raise spicerun.SimulationError(f"{name} jumps by {jump * 1e3:.2f} mV between {tc.STEP:g} C steps, "
                                        "a false operating point")
-    return celsius, volts, headroom
+    return celsius, volts, headroom, highest_vce(data, 7)
 
 
 def check_reproduced(name, again, vref_mid):
@@ -285,7 +298,8 @@ def main():
     # Box over every swept point
     points = {tc.NOMINAL: trimmed}
     headroom = [spicerun.value(text, "ec_headroom_27")]
-    for celsius, volts, room in (hot, cold):
+    vce = [highest_vce(np.loadtxt(spicerun.run_folder() / "vce27.txt", ndmin=2), 1), hot[3], cold[3]]
+    for celsius, volts, room, _ in (hot, cold):
         headroom += list(room)
         for temperature, value in zip(celsius, volts):
             points[round(float(temperature), 6)] = float(value)
@@ -295,6 +309,7 @@ def main():
     print(f"tc_ppm = {tc.box_tc_ppm(celsius, volts, grid=tc.sweep_temperatures()):.3f}")
     print(f"peak_to_peak_mv = {tc.peak_to_peak_mv(celsius, volts):.4f}")
     print(f"ec_headroom_v = {min(headroom):.4f}")
+    print(f"vce_max_v = {max(vce):.4f}")
     return 0
 
 

@@ -48,8 +48,9 @@ stage covers say so.
      - Q2 collector-substrate leakage raises VREF by several mV at 125 C.
      - serious
      - p = 2 with I2 = 6 uA; Q2 as 128 instances of Nx = 4.
-     - trim_tc, whose sweep reaches 125 C; at typ the untrimmed curve turns
-       up by about 1.5 mV above 100 C (operating-point sweep, typ).
+     - trim_tc, whose DC sweeps reach 125 C in 5 C steps. With the core
+       extracted, VREF after trim stays within 1.60 mV over -40 to 125 C at
+       typ (9.09 ppm/C, signoff sim trim_tc, typ, nominal sample).
    * - R4
      - A model of VG(0), m' and a ratio misses the transistors by 8 to 14 mV
        at 125 C.
@@ -102,7 +103,9 @@ stage covers say so.
      - Area left out the Miller capacitor.
      - minor
      - 0.09 mm2 budgeted.
-     - The drawn core is stage 2 and stands on the pending list.
+     - The core is drawn in 204.0 by 285.4 um (58,220 um2, lvs of
+       signoff run signoff/vref_core.toml). The op-amp's capacitors are
+       now 18 pF and 4 pF (about 15,000 um2), outside the drawn core.
    * - R12
      - The core runs below the card's stated VBE range.
      - minor
@@ -135,8 +138,9 @@ are kept as rows of the project's configuration.
      - The start-up releases at 0.70 to 0.78 V at the -40 C corners and
        0.62 to 0.70 V elsewhere (start-up block bench). The bench
        startup_offset runs the held-low restart and the 1 ms ramp at
-       slow_cold with +4 and -4 sigma (3.1 mV) of op-amp offset, set on the
-       input pair's threshold. Its rows startup_offset_restart and
+       slow_cold with +4 and -4 sigma of op-amp offset (3.1 mV in stage 1,
+       5.2 mV since the compensation branches were added), now set on the
+       load mirror's threshold because the drawn core renumbers the pair. Its rows startup_offset_restart and
        startup_offset_level hold the final error under 1 % and VREF above
        1.0 V. With the release moved to 0.6 V the same bench sticks at
        0.598 V, so the case is real and the rule is needed.
@@ -149,13 +153,133 @@ are kept as rows of the project's configuration.
        beyond -2.0 % and +2.0 % about code 15.5. It found that equal ladder
        segments reached only -1.93 %, and the ladder is now graded.
 
-3 Open items
+3 Findings of the review of stage 1
+-----------------------------------
+
+The review of stage 1 read every netlist and bench, reran CI on a clean
+clone and ran its own transient cases on the schematic. The table gives each
+finding with its fix and the run that covers it now, with the core
+extracted unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 27 33
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VREF rose 51 % above final during a 100 us ramp at typ, and up to
+       90 % after a supply dip, because the core has no headroom for VDD
+       between 1.6 and 2.2 V and M6 then sources about 15 uA into VREF.
+       Ten of 40 mismatch samples at slow_cold did not simulate.
+     - serious
+     - A headroom limiter in the op-amp turns M6 off while the input
+       pair's tail is collapsed, and current-buffer compensation removes
+       the supply coupling through the Miller capacitor (failure notes 8
+       and 9).
+     - Bench overshoot, rows overshoot_ramp_10us, overshoot_ramp_100us,
+       overshoot_ramp_1ms, overshoot_dip and overshoot_dip_fast_edge at
+       every corner, with the lowest VDD within 1 % of final as a stretch
+       row. Bench ramp10us with 40 fixed-seed samples a corner, rows
+       ramp_settle_mismatch and ramp_peak_mismatch.
+   * - S2
+     - No bench measured the npn collector-emitter voltage against the
+       1.2 V limit.
+     - serious
+     - None needed in the circuit.
+     - Row npn_vce_transient (overshoot bench, over every ramp and dip)
+       and row npn_vce_sweep (trim_tc, over -40 to 125 C after trim, 40
+       samples) at every corner, each over Q1, Q2, Q3 and the Qc group.
+   * - S3
+     - PSRR fell 20 dB a decade from below 1 kHz (55 dB at 1 kHz at typ).
+     - moderate
+     - Current-buffer compensation (failure note 9).
+     - Row psrr_1k at every corner and the stretch rows psrr_10k_stretch,
+       psrr_100k_stretch and psrr_1m_stretch. The psrr bench holds the
+       operating point from its own power-up (failure note 11).
+   * - S4
+     - The trim bench's operating point after the alter to the chosen code
+       failed for one of 40 further samples at fast_hot.
+     - serious
+     - The code is changed in a transient from the settled mid-code state,
+       and the sweeps start from that sample's settled state (failure
+       note 3).
+     - trim_tc at every corner with 40 samples in CI, and the run of 120
+       further seeds a corner recorded in the crossings document.
+   * - S5
+     - The trim document and failure note 3 described an older sweep, the
+       box method used only the 15 C points, and three sources lacked the
+       ruled banner.
+     - minor
+     - The box method uses every 5 C point, both documents were rewritten,
+       and the banners were added.
+     - The trim document and failure note 3.
+
+4 Review of the changed op-amp
+------------------------------
+
+The limiter and the current-buffer compensation change a loop, so the
+changed plan went to one reviewer who had no part in it, with the
+specification and the plan only. It worked the cases below through the new
+op-amp before the fix was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 28
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The inner loop through M6, the capacitor and the common gate
+       crosses 0 dB again near 2.3 to 2.6 MHz, with as little as 34 degrees
+       at ff, 3.6 V, -40 C when the capacitor from d1 to VDD is 2 pF.
+     - serious
+     - 4 pF from d1 to VDD, and the margin is taken at the first and the
+       last falling crossing.
+     - Row loop_phase_margin at every corner; the ff 3.6 V -40 C crossing
+       in the crossings document.
+   * - C2
+     - The input offset sigma rises from 0.82 to 1.29 mV with the
+       compensation branches, so 4 sigma is 5.2 mV.
+     - moderate
+     - startup_offset applies 5.2 mV at the inputs.
+     - Rows startup_offset_restart and startup_offset_level at slow_cold.
+   * - C3
+     - The systematic offset is -0.35 mV and drifts by -0.41 mV over -40
+       to 125 C, with d1 and d2 195 mV apart.
+     - minor
+     - None; the trim takes the offset up and the drift enters the
+       trimmed curve.
+     - Row tc_trimmed at every corner, 40 samples.
+   * - C4
+     - In regulation the tail sits at 1.08 V at ss, 3.0 V, 125 C, not at
+       1.36 V or more as planned; the limiter keeps 0.62 V of margin.
+     - minor
+     - None.
+     - The ss 3.0 V 125 C crossing in the crossings document.
+   * - C5
+     - A dip to 1.5 V and back peaked at 3.4 to 4.5 % with a stand-in
+       core.
+     - moderate
+     - None in the circuit; the whole circuit is run.
+     - Rows overshoot_dip and overshoot_dip_fast_edge at every corner.
+   * - C6
+     - Cd's bottom plate belongs on VDD.
+     - minor
+     - Done.
+     - The op-amp netlist.
+
+The compensation branches add about 6.8 uA of supply current at typ.
+
+5 Open items
 ------------
 
-Every row measured in stage 1 is met at the three corners, so no measured
-row stands on the pending list; the model's row and the parts not yet built
-do. Two observations of this stage are not rows yet. During a 1 ms
-supply ramp VREF follows VDD up to about 1.44 V before the loop takes over
-near VDD = 1.8 V (startup bench, typ). The whole circuit's DC solution is
-fragile in ngspice, so figures from operating points at the corners are
-checked against transients where they are used (see the failures note).
+The open items are listed in the sign-off's pending list with their reasons.
+The whole circuit's DC solution is fragile in ngspice, so the small-signal
+benches hold their operating points from a power-up (failure note 11).

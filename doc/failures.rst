@@ -31,12 +31,17 @@ nodesets written by ``scripts/make_nodeset.py`` from power-up transients at
 
 A DC sweep of temperature at the slow corner gave VREF values that jumped by
 several percent from one degree to the next, with the op-amp inputs balanced,
-while an operating point at each temperature and the power-up transient
-agree (1.0708 V at 27 C, 1.0691 V at -40 C, slow_cold). The forced-VREF run
-of the core shows a clean slope of about -1.6 V/V at the op-amp input, so the
-core itself is sound. The trim and temperature bench therefore takes a fresh
-operating point at each temperature from nodesets near it and checks that
-two processes agree at mid code and at 20 C.
+while the power-up transient at the same temperature gave a smooth curve
+(1.0708 V at 27 C, 1.0691 V at -40 C, slow_cold). The forced-VREF run of the
+core shows a clean slope of about -1.6 V/V at the op-amp input, so the core
+itself is sound. The trim and temperature bench now changes the code as a
+tester does, in a transient from the settled mid-code state, and takes the
+nodesets of its temperature sweeps from the end of that transient. The
+sweeps run from 25 C up and down in 5 C steps. A sample fails when VREF's
+second difference between steps exceeds 1 mV, when the two sweeps disagree
+at 25 C by more than 1 uV, when a point is missing, when the operating point
+at the chosen code lies more than 20 uV from the settled transient, or when
+the processes disagree at mid code by more than 1 uV.
 
 4 First cut of the core too PTAT
 --------------------------------
@@ -45,8 +50,9 @@ With R2 at 176.2 um and Ra at 65.5 um, VREF rose by 76 uV/K and sat 0.46 %
 above VR0 at mid code (whole circuit, typical corner, operating point
 sweep). The PTAT share was cut by shortening R2 to 166.8 um, which lowers VB0
 to about 1.013 V, and the gain was set by lengthening Ra to 100.2 um, so that
-VREF at mid code lies within 0.07 % of VR0 (function bench, typ). The
-untrimmed drift then fell to about 1.5 mV peak to peak.
+VREF at mid code lay within 0.07 % of VR0 (function bench, typ). The
+untrimmed drift then fell to about 1.5 mV peak to peak. For the layout both
+are now chains of unit segments (note 9).
 
 5 Trim range short at the low end
 ---------------------------------
@@ -77,3 +83,105 @@ from power-up transients at each corner's process, supply and temperature),
 and the supply chooses among them. The loop bench at fast_hot still falls
 back to ngspice's transient operating point for each analysis and takes
 about 80 s; its VREF agrees with the nodeset within 20 uV.
+
+8 Power-up overshoot at low supply
+----------------------------------
+
+During a 100 us supply ramp VREF rose to 1.60 V at typ, 51 % above its final
+value, near VDD = 1.8 V, and a supply dip did the same. Between about 1.6 V
+and 2.2 V of VDD the cascode gate sits at VDD, so the npn collectors saturate
+and the core gives the op-amp no differential signal. The input pair's tail
+then falls to about 0.2 V, d1 rests low and M6 sources 12 to 15 uA into VREF.
+A headroom limiter was added to the op-amp. A sense device on the tail holds
+a node low in regulation, where the tail sits at 1.08 V or more, and lets it
+rise when the tail collapses, which pulls d2 down so that M3 turns M6 off.
+The overshoot bench now holds the peaks of 10 us, 100 us and 1 ms ramps and
+of supply dips to 5 % at every corner.
+
+9 Supply rejection falling from 1 kHz
+-------------------------------------
+
+The 10 us ramp still peaked 14.5 % above final at typ after the limiter. The
+cause was supply rejection at high frequency. The Miller capacitor tied M6's
+gate to VREF, and every node of the first stage follows VDD, because the
+core's loads hang from it, so the capacitor coupled VDD into VREF (55, 35 and
+15 dB at 1 kHz, 10 kHz and 100 kHz, typ). A capacitor from d1 to VDD and an
+Ahuja return through a PMOS cascode both failed, since those nodes follow VDD
+too and the phase margin was lost. The capacitor now returns through an NMOS
+common gate held from ground (current-buffer compensation), with a matching
+branch on d2. Its inner loop crossed 0 dB again near 2.5 MHz, which 4 pF from
+d1 to VDD damps, and the loop bench takes the smaller margin of the first and
+the last crossing. The drawn core's wiring then took the margin at typ from
+61 to 47 degrees with 12 pF, so the capacitor is 18 pF, and the second
+stage's sink was cut to 2 uA to keep fast_hot under the supply-current limit
+(77.5 uA, supply bench, fast_hot, with the core extracted).
+
+10 Chains of resistor segments move VREF at mid code
+----------------------------------------------------
+
+Drawing R1, R2, RL1, RL2, Ra, Rb, Rt and R5 as chains of straight unit
+segments, as the layout needs, moved VREF at mid code at typ from 0.068 % to
+0.138 % above VR0 on the schematic (function bench), because each segment's
+end resistance and the rounding to whole segments change the ratios. The
+production trim takes this up (code 15 at typ), and the extracted core gives
+0.137 % (core_vref_mid_code, typ).
+
+11 No operating point at 3.6 V with the drawn core
+--------------------------------------------------
+
+With the resistor chains, and more so with the extracted core, ngspice found
+no operating point at the fast_hot supply of 3.6 V. Newton, gmin stepping and
+source stepping failed from the corner's nodesets and even from nodesets of
+every node of a settled power-up, with the kit's resistor and npn models,
+with linear resistors in their place, with self-heating and the dummy npns
+removed, and with rshunt, pivot and stepping options. The transient fallback
+then ended in the off state, and the PSRR bench read a false flat 20 to 32 dB.
+The small-signal benches now power the circuit up and hold every node at its
+settled voltage through a 1 TH inductor to a source, so the operating point
+is the settled state and the inductors vanish from 1 Hz up. No pin may carry
+more than 1 nA at the operating point. At typ the held and the converged
+operating points give the same rejection within 0.04 dB. The trim bench's
+sweeps, which need a free operating point, name only the nodes of the corner
+file in their nodesets, with the sample's own values. Nodesets on every node
+of the extracted core stopped the sweep at fast_hot, where these nodes solve
+at once.
+
+12 Extracted core slow under the default solver
+-----------------------------------------------
+
+A 150 us power-up of the whole circuit with the extracted core took 302 s at
+fast_hot with ngspice's default sparse solver, against 6.7 s on the
+schematic. Almost all of the time went into matrix factoring. The KLU solver
+(``.option klu``) runs the same power-up in 10.8 s. Under KLU a nodeset on a
+net that joins only resistors stops the run, because the kit's resistor model
+gives such a net no diagonal entry, so the nodeset writers leave those nets
+out.
+
+13 Overshoot on a fast return from a supply dip
+-----------------------------------------------
+
+With the limiter's sense at 20/1, a supply that dipped to 1.5 V and came
+back within 1 us lifted VREF 6.92 % above final at slow_cold and 5.30 % at
+fast_hot (overshoot bench). The sense let the limiter go as soon as the tail
+passed about 0.78 V, while VDD was still rising and before the core had its
+headroom back, so M6 drove VREF up. Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Attempt
+     - Result (overshoot bench and scratch runs of its dip case)
+   * - Sense 20/1, as first built
+     - 1.5 V dip with 1 us edges 6.92 % (slow_cold), 2.34 % (typ), 5.30 %
+       (fast_hot).
+   * - 8 pF from d1 to VDD
+     - 1.5 V dip 0.88, 1.65 and 4.33 %, but the loop's phase margin fell
+       to 42.0 degrees at fast_hot (loop bench), so it was not kept.
+   * - Sense 2/1, now built
+     - 1.5 V dip 2.04 % or less at every corner; 2.0 V dip 3.54 % (typ),
+       4.38 % (slow_cold) and 6.07 % (fast_hot).
+
+The dips whose edges follow the slope of the 10 us ramp peak at 2.59 % or
+less at every corner, and the ramps at 2.45 % or less. The 1 us edge case
+stays open at fast_hot as the row overshoot_dip_fast_edge.

@@ -66,7 +66,10 @@ xcd   d1    vdd   cap_cmim w=52u l=52u
 * value. The tail collapses then (0.2 V, against 1.08 V or more in
 * regulation), so hold rises, d2 is pulled down and M3 turns M6 off.
 xmlp  hold  q3c   vdd  vdd  sg13_hv_pmos w=1u   l=16u ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
-xmls  hold  tail  vss  vss  sg13_hv_nmos w=20u  l=1u  ng=1 as=7.6p  ad=7.6p  ps=40.76u pd=40.76u
+* The sense is small, so the limiter lets go only once the tail is well back
+* up. At 20/1 it let go early on a supply returning from a dip in 1 us, and
+* VREF rose 6.9 % above final (slow_cold); at 2/1 the ramps stay under 2.5 %.
+xmls  hold  tail  vss  vss  sg13_hv_nmos w=2u   l=1u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
 xmla  d2    hold  vss  vss  sg13_hv_nmos w=1u   l=8u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 
 .ends vref_opamp

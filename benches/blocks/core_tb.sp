@@ -1,4 +1,7 @@
 * vref_core testbench with an ideal op-amp and an ideal curvature current
+* =============================================================================
+* core_tb.sp  Brokaw core with an ideal op-amp
+* =============================================================================
 .include ../../spice/vref_npn_array.spice
 .include ../../spice/vref_core.spice
 .option method=gear reltol=1e-4 klu

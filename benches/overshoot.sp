@@ -1,0 +1,192 @@
+overshoot: VREF above its final value over supply ramps and dips
+* =============================================================================
+* overshoot.sp  Power-up overshoot and npn VCE over supply ramps and dips
+* =============================================================================
+.include ../spice/vref_top.spice
+.include ../spice/vref_core.spice
+.include ../spice/vref_opamp.spice
+.include ../spice/vref_trim.spice
+.include ../spice/vref_curv.spice
+.include ../spice/vref_bias.spice
+.include ../spice/vref_startup.spice
+.include vr0.inc
+.option method=gear reltol=1e-4 klu
+
+* -----------------------------------------------------------------------------
+* Case settings
+* -----------------------------------------------------------------------------
+* A dip falls from tdip in one edge, holds vlow for 20 us and returns in one
+* edge of 1 us, or with slope = 1 at the 10 us ramp's slope. The ramp cases
+* put it after the end of the run.
+.param ramp = 10u
+.param tdip = 1
+.param vlow = 1.5
+.param slope = 0
+.param edge = {slope > 0.5 ? 10u * (vdd - vlow) / vdd : 1u}
+
+* -----------------------------------------------------------------------------
+* Supply, trim pins and load
+* -----------------------------------------------------------------------------
+vsupply supply 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip + edge} {vlow} {tdip + edge + 20u} {vlow} {tdip + 2*edge + 20u} {vdd})
+rsupply supply vdd 10
+vhigh   high   0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip + edge} {vlow} {tdip + edge + 20u} {vlow} {tdip + 2*edge + 20u} {vdd})
+rtrim4 high trim4 1k
+rtrim3 0    trim3 1k
+rtrim2 0    trim2 1k
+rtrim1 0    trim1 1k
+rtrim0 0    trim0 1k
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+cload vref 0 10p
+
+.save v(vref) v(vdd)
++ v(xdut.xloop.xcore.q1c) v(xdut.xloop.e)
++ v(xdut.xloop.xcore.q2c) v(xdut.xloop.xcore.e2)
++ v(xdut.xloop.xcore.q3col) v(xdut.xloop.xcore.e3)
++ v(xdut.xloop.xcurv.qc) v(xdut.xloop.xcurv.ec)
+
+* -----------------------------------------------------------------------------
+* Cases and figures
+* -----------------------------------------------------------------------------
+* Each case is judged against its own final value, the mean over its last
+* 10 us. The highest VCE of Q1, Q2, Q3 and the Qc group is kept over all cases.
+.control
+set vces = ( )
+
+* 10 us ramp
+tran 0.1u 200u
+meas tran final10 avg v(vref) from=190u to=200u
+let overshoot = 100 * (v(vref) / final10 - 1)
+meas tran ramp10us_peak_pct max overshoot
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce10_q1 max vce_q1
+meas tran vce10_q2 max vce_q2
+meas tran vce10_q3 max vce_q3
+meas tran vce10_qc max vce_qc
+set vces = ( $vces $&vce10_q1 $&vce10_q2 $&vce10_q3 $&vce10_qc )
+
+* 100 us ramp
+alterparam ramp = 100u
+reset
+tran 0.1u 400u
+meas tran final100 avg v(vref) from=390u to=400u
+let overshoot = 100 * (v(vref) / final100 - 1)
+meas tran ramp100us_peak_pct max overshoot
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce100_q1 max vce_q1
+meas tran vce100_q2 max vce_q2
+meas tran vce100_q3 max vce_q3
+meas tran vce100_qc max vce_qc
+set vces = ( $vces $&vce100_q1 $&vce100_q2 $&vce100_q3 $&vce100_qc )
+
+* 1 ms ramp, also the slow ramp for the lowest supply within 1 % of final.
+* The step is limited to 0.2 us, as in the start-up bench.
+alterparam ramp = 1m
+reset
+tran 1u 1.3m 0 0.2u
+meas tran final1m avg v(vref) from=1.29m to=1.3m
+let overshoot = 100 * (v(vref) / final1m - 1)
+meas tran ramp1ms_peak_pct max overshoot
+let error = 100 * abs(v(vref) / final1m - 1)
+meas tran within_time when error=1 cross=LAST
+meas tran vdd_within_1pct_v find v(vdd) at=within_time
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce1m_q1 max vce_q1
+meas tran vce1m_q2 max vce_q2
+meas tran vce1m_q3 max vce_q3
+meas tran vce1m_qc max vce_qc
+set vces = ( $vces $&vce1m_q1 $&vce1m_q2 $&vce1m_q3 $&vce1m_qc )
+
+* Dips to 1.5 V and to 2.0 V from 150 us with 1 us edges, each after a 10 us ramp
+alterparam ramp = 10u
+alterparam tdip = 150u
+alterparam vlow = 1.5
+reset
+tran 0.1u 400u
+meas tran final_dip15 avg v(vref) from=390u to=400u
+let overshoot = 100 * (v(vref) / final_dip15 - 1)
+meas tran dip15_peak_pct max overshoot from=150u to=400u
+set dip15 = "$&dip15_peak_pct"
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce_dip15_q1 max vce_q1
+meas tran vce_dip15_q2 max vce_q2
+meas tran vce_dip15_q3 max vce_q3
+meas tran vce_dip15_qc max vce_qc
+set vces = ( $vces $&vce_dip15_q1 $&vce_dip15_q2 $&vce_dip15_q3 $&vce_dip15_qc )
+
+alterparam vlow = 2.0
+reset
+tran 0.1u 400u
+meas tran final_dip20 avg v(vref) from=390u to=400u
+let overshoot = 100 * (v(vref) / final_dip20 - 1)
+meas tran dip20_peak_pct max overshoot from=150u to=400u
+set dip20 = "$&dip20_peak_pct"
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce_dip20_q1 max vce_q1
+meas tran vce_dip20_q2 max vce_q2
+meas tran vce_dip20_q3 max vce_q3
+meas tran vce_dip20_qc max vce_qc
+set vces = ( $vces $&vce_dip20_q1 $&vce_dip20_q2 $&vce_dip20_q3 $&vce_dip20_qc )
+
+* The same dips with edges at the slope of the 10 us ramp
+alterparam vlow = 1.5
+alterparam slope = 1
+reset
+tran 0.1u 400u
+meas tran final_slope15 avg v(vref) from=390u to=400u
+let overshoot = 100 * (v(vref) / final_slope15 - 1)
+meas tran slope15_peak_pct max overshoot from=150u to=400u
+set slope15 = "$&slope15_peak_pct"
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce_slope15_q1 max vce_q1
+meas tran vce_slope15_q2 max vce_q2
+meas tran vce_slope15_q3 max vce_q3
+meas tran vce_slope15_qc max vce_qc
+set vces = ( $vces $&vce_slope15_q1 $&vce_slope15_q2 $&vce_slope15_q3 $&vce_slope15_qc )
+
+alterparam vlow = 2.0
+reset
+tran 0.1u 400u
+meas tran final_slope20 avg v(vref) from=390u to=400u
+let overshoot = 100 * (v(vref) / final_slope20 - 1)
+meas tran slope20_peak_pct max overshoot from=150u to=400u
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce_slope20_q1 max vce_q1
+meas tran vce_slope20_q2 max vce_q2
+meas tran vce_slope20_q3 max vce_q3
+meas tran vce_slope20_qc max vce_qc
+set vces = ( $vces $&vce_slope20_q1 $&vce_slope20_q2 $&vce_slope20_q3 $&vce_slope20_qc )
+
+* Worst of the cases
+compose dips values $slope15 $&slope20_peak_pct
+let dip_peak = vecmax(dips)
+compose fast_dips values $dip15 $dip20
+let dip_fast_peak = vecmax(fast_dips)
+compose vce_all values $vces
+let vce_max = vecmax(vce_all)
+echo "dip_peak_pct = $&dip_peak"
+echo "dip_fast_peak_pct = $&dip_fast_peak"
+echo "vce_max_v = $&vce_max"
+.endc
+.end

@@ -1,0 +1,45 @@
+ramp10us: VREF over a 10 us supply ramp, for the mismatch samples
+* =============================================================================
+* ramp10us.sp  Start-up from a 10 us supply ramp, mid code
+* =============================================================================
+.include ../spice/vref_top.spice
+.include ../spice/vref_core.spice
+.include ../spice/vref_opamp.spice
+.include ../spice/vref_trim.spice
+.include ../spice/vref_curv.spice
+.include ../spice/vref_bias.spice
+.include ../spice/vref_startup.spice
+.include vr0.inc
+.option method=gear reltol=1e-4 klu
+
+* -----------------------------------------------------------------------------
+* Supply, trim pins and load
+* -----------------------------------------------------------------------------
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vhigh   high   0 pwl(0 0 10u {vdd})
+rtrim4 high trim4 1k
+rtrim3 0    trim3 1k
+rtrim2 0    trim2 1k
+rtrim1 0    trim1 1k
+rtrim0 0    trim0 1k
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+cload vref 0 10p
+
+.save v(vref)
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+* The final value is the mean over 140 to 150 us; the error is taken 20 us
+* after the ramp ends.
+.control
+tran 0.1u 150u
+meas tran final_v avg v(vref) from=140u to=150u
+let overshoot = 100 * (v(vref) / final_v - 1)
+let error = 100 * abs(v(vref) / final_v - 1)
+meas tran ramp_peak_pct max overshoot
+meas tran ramp_error_pct find error at=30u
+.endc
+.end
