@@ -32,11 +32,13 @@ cload vref 0 10p
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
-* The final value is the mean over 140 to 150 us; the error is taken 20 us
-* after the ramp ends.
+* The final value is the mean over 50 to 60 us; the error is taken 20 us
+* after the ramp ends. The step is held to 20 ns: with ngspice's own step,
+* 4 of 40 samples at slow_cold stopped 2.3 us into the ramp with a time step
+* too small in Q3, and with 50 ns one still did.
 .control
-tran 0.1u 150u
-meas tran final_v avg v(vref) from=140u to=150u
+tran 0.1u 60u 0 20n
+meas tran final_v avg v(vref) from=50u to=60u
 let overshoot = 100 * (v(vref) / final_v - 1)
 let error = 100 * abs(v(vref) / final_v - 1)
 meas tran ramp_peak_pct max overshoot

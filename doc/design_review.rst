@@ -135,8 +135,11 @@ are kept as rows of the project's configuration.
    * - 1
      - A start-up that releases at 0.6 V leaves VREF where the core barely
        conducts at -40 C, so 3 sigma of op-amp offset can hold VREF there.
-     - The start-up releases at 0.70 to 0.78 V at the -40 C corners and
-       0.62 to 0.70 V elsewhere (start-up block bench). The bench
+     - The start-up released at 0.70 to 0.78 V at the -40 C corners and
+       0.62 to 0.70 V elsewhere in stage 1. Its detector is now 1 by 22 um,
+       because mismatch samples at slow_cold sat at a release near 0.73 V
+       for over 15 us, and it releases at 0.861 V (typ), 0.862 V
+       (slow_cold) and 0.903 V (fast_hot) (start-up block bench). The bench
        startup_offset runs the held-low restart and the 1 ms ramp at
        slow_cold with +4 and -4 sigma of op-amp offset (3.1 mV in stage 1,
        5.2 mV since the compensation branches were added), now set on the

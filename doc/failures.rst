@@ -185,3 +185,16 @@ headroom back, so M6 drove VREF up. Three attempts were made.
 The dips whose edges follow the slope of the 10 us ramp peak at 2.59 % or
 less at every corner, and the ramps at 2.45 % or less. The 1 us edge case
 stays open at fast_hot as the row overshoot_dip_fast_edge.
+
+14 Slow start of some samples at slow_cold
+------------------------------------------
+
+On the 10 us ramp with 40 mismatch samples at slow_cold, four samples sat at
+the start-up injector's release point near 0.73 V from 10 us to about 25 us,
+and VREF was still 13 to 15 % low 20 us after the ramp (ramp10us bench). At
+0.73 V and -40 C the core barely conducts, so the op-amp sees almost no
+signal and M6's gate slews at about 0.04 V/us. The detector was lengthened
+from 2 by 11 um to 1 by 22 um, which moves the release to 0.86 V at -40 C,
+and all 40 samples then settle within 0.0043 % (ramp10us, slow_cold). The same bench stopped on
+those samples 2.3 us into the ramp with a time step too small in Q3, and on
+one more with a 50 ns step limit, so it runs with 20 ns.

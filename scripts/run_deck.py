@@ -26,8 +26,8 @@ CROSSINGS = {
     "fast_cold":     dict(process="ff", vdd=3.6, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
     "fast_hot_low":  dict(process="ff", vdd=3.0, temp=125, res="bcs", cap="bcs", hbt="bcs"),
     "slow_cold_high": dict(process="ss", vdd=3.6, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "typ_res_wcs_hbt_bcs": dict(process="tt", vdd=3.3, temp=27, res="wcs", cap="typ", hbt="bcs"),
-    "typ_res_bcs_hbt_wcs": dict(process="tt", vdd=3.3, temp=27, res="bcs", cap="typ", hbt="wcs"),
+    "typ_res_wcs_hbt_bcs": dict(process="tt", vdd=3.3, temp=27, res="wcs", cap="wcs", hbt="bcs"),
+    "typ_res_bcs_hbt_wcs": dict(process="tt", vdd=3.3, temp=27, res="bcs", cap="bcs", hbt="wcs"),
 }
 
 

@@ -25,7 +25,11 @@ xpull8 pull7  enable vss rhigh w=0.5u l=350u
 * Release must stay at or above 0.7 V at -40 C. The core barely conducts at
 * 0.6 V there, and a few mV of op-amp offset can then hold VREF at the release
 * point after a restart with VREF low.
-xdetect enable vref   vss  vss sg13_hv_nmos w=2u l=11u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ sinks the pull-up current from 0.62 to 0.78 V, long for matching
+* The detector is long and narrow so that release comes late enough at
+* -40 C. At 2/11 some mismatch samples at slow_cold sat at the release point
+* near 0.73 V for over 15 us after a 10 us ramp, where the core gives the
+* op-amp almost no signal.
+xdetect enable vref   vss  vss sg13_hv_nmos w=1u l=22u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xinject vdd    enable vref vss sg13_hv_nmos w=1u l=4u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ follower, 18 uA or more at vref = 0.5 V
 
 .ends vref_startup

@@ -29,7 +29,23 @@ xq3e c3 vb e3 vss npn13G2 Nx=1
 xq3f c3 vb e3 vss npn13G2 Nx=1
 xq3g c3 vb e3 vss npn13G2 Nx=1
 xq3h c3 vb e3 vss npn13G2 Nx=1
-xr5  e3 vss vss rppd w=1u l=1120u
+* Q3 and R5 as drawn in the core, R5 a chain of 16 segments
+xr5_0  e3    r5_1  vss rppd w=1u l=65.37u
+xr5_1  r5_1  r5_2  vss rppd w=1u l=65.37u
+xr5_2  r5_2  r5_3  vss rppd w=1u l=65.37u
+xr5_3  r5_3  r5_4  vss rppd w=1u l=65.37u
+xr5_4  r5_4  r5_5  vss rppd w=1u l=65.37u
+xr5_5  r5_5  r5_6  vss rppd w=1u l=65.37u
+xr5_6  r5_6  r5_7  vss rppd w=1u l=65.37u
+xr5_7  r5_7  r5_8  vss rppd w=1u l=65.37u
+xr5_8  r5_8  r5_9  vss rppd w=1u l=65.37u
+xr5_9  r5_9  r5_10 vss rppd w=1u l=65.37u
+xr5_10 r5_10 r5_11 vss rppd w=1u l=65.37u
+xr5_11 r5_11 r5_12 vss rppd w=1u l=65.37u
+xr5_12 r5_12 r5_13 vss rppd w=1u l=65.37u
+xr5_13 r5_13 r5_14 vss rppd w=1u l=65.37u
+xr5_14 r5_14 r5_15 vss rppd w=1u l=65.37u
+xr5_15 r5_15 vss   vss rppd w=1u l=65.37u
 vq3  c3m c3 0
 xmc3 q3c vcas c3m vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 

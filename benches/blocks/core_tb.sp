@@ -18,24 +18,41 @@ vdd vdd 0 {vdd}
 xcore vdd 0 vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c vref_core
 rlad1 t0 g1 2929.5
 rlad2 g1 c1 2929.5
-eamp vref 0 g1 c2x 1e5
+* Ideal op-amp, gain 1e5, its output bounded to 0 to 1.5 V so that Newton
+* cannot run VREF away to megavolts through the resistor chains
+bamp vref 0 v = 0.75 + 0.75*tanh(1e5*(v(g1) - v(c2x))/0.75)
 vc2 c2x xcore.c2 0
 ecas vcasi 0 vref 0 1
 vcasoff vcas vcasi 1.0
 vq3 q3c vdd 0
 bcurv 0 e i = 1.018*8.617333e-5*(temper+273.15)*ln((temper+273.15)/300.15)/rcurv
 
+* 1 GOhm gives VREF a diagonal entry, which KLU needs for its nodeset (1 nA)
+rtie vref 0 1g
 .nodeset v(vref)=1.06 v(vb)=1.03 v(e)=0.4
-.dc temp -40 125 5
 .control
-run
-wrdata core.txt v(vref) v(vb) v(e)
-let vmax = maximum(v(vref))
-meas dc vr27 find v(vref) at=27
-meas dc vb27 find v(vb) at=27
-meas dc e27 find v(e) at=27
-meas dc vrmax max v(vref)
-meas dc vrmin min v(vref)
-let tc = (vrmax-vrmin)/vr27/165*1e6
-print tc
+* The ideal op-amp's sweep from -40 C stepped into a false solution, so the
+* sweeps start at 25 C from the operating point and run outward.
+op
+let vr27 = v(vref)
+let vb27 = v(vb)
+let e27 = v(e)
+print vr27 vb27 e27
+set vr27 = "$&vr27"
+dc temp 25 125 5
+wrdata core_hot.txt v(vref) v(vb) v(e)
+meas dc hot_max max v(vref)
+meas dc hot_min min v(vref)
+set hot_max = "$&hot_max"
+set hot_min = "$&hot_min"
+dc temp 25 -40 -5
+wrdata core_cold.txt v(vref) v(vb) v(e)
+meas dc cold_max max v(vref)
+meas dc cold_min min v(vref)
+compose highs values $hot_max $&cold_max
+compose lows values $hot_min $&cold_min
+let vrmax = vecmax(highs)
+let vrmin = vecmin(lows)
+let tc = (vrmax - vrmin)/$vr27/165*1e6
+print vrmax vrmin tc
 .endc

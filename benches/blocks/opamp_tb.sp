@@ -18,11 +18,15 @@ vground vss     0       0
 bref  vdd nbias i='ibscale*1u*(temper+273.15)/300.15'
 xnref nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
+* q3c as the bias block's PMOS diode sets it, for the compensation and limiter
+bq3c  q3c vss i='ibscale*1.5u*(temper+273.15)/300.15'
+xpq3c q3c q3c vdd_amp vdd_amp sg13_hv_pmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
 * -----------------------------------------------------------------------------
 * Op-amp under test
 * -----------------------------------------------------------------------------
 xpair g1      g2  tail d1 d2 vss vref_pair
-xamp  vdd_amp vss tail d1 d2 out nbias vref_opamp
+xamp  vdd_amp vss tail d1 d2 out nbias q3c vref_opamp
 
 * -----------------------------------------------------------------------------
 * Output load

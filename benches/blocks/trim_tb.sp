@@ -4,6 +4,10 @@ trim_tb
 * =============================================================================
 .include ../../spice/vref_trim.spice
 .option method=gear reltol=1e-4 klu
+* The shunt lets every code's operating point converge with RL1 drawn as a
+* chain, where gmin stepping stalls at its joints. It draws about 0.02 pA
+* against a rest current of 3 pA.
+.option rshunt=1e17
 
 * -----------------------------------------------------------------------------
 * Supply, core stand-ins and pins
@@ -11,9 +15,19 @@ trim_tb
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
-* RL1f as drawn in the core, and I1 held at its 27 C value so that the taps
-* sit near VDD - 0.8 V at every corner
-xrl1f vdd t0 0 rppd w=2u l=492.9u
+* RL1 of the core, the 11-segment chain above the ladder as drawn, and I1
+* held at its 27 C value so that the taps sit near VDD - 0.8 V at every corner
+xrl1_0  vdd    rl1_1  0 rppd w=2u l=44.58u
+xrl1_1  rl1_1  rl1_2  0 rppd w=2u l=44.58u
+xrl1_2  rl1_2  rl1_3  0 rppd w=2u l=44.58u
+xrl1_3  rl1_3  rl1_4  0 rppd w=2u l=44.58u
+xrl1_4  rl1_4  rl1_5  0 rppd w=2u l=44.58u
+xrl1_5  rl1_5  rl1_6  0 rppd w=2u l=44.58u
+xrl1_6  rl1_6  rl1_7  0 rppd w=2u l=44.58u
+xrl1_7  rl1_7  rl1_8  0 rppd w=2u l=44.58u
+xrl1_8  rl1_8  rl1_9  0 rppd w=2u l=44.58u
+xrl1_9  rl1_9  rl1_10 0 rppd w=2u l=44.58u
+xrl1_10 rl1_10 t0     0 rppd w=2u l=44.58u
 iload c1 0 12u
 
 * op-amp input gate, and a test current that measures the switch path

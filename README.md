@@ -10,23 +10,28 @@ fit of the bench vbe_fit gives (the card's lower SiGe gap puts it well below
 the textbook 1.2 V).
 
 All blocks are built as transistors from the kit's devices (npn13G2,
-sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The core is not drawn
-yet, so every figure below is from the schematic.
+sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The core (vref_core,
+with the op-amp's input pair) is drawn, and every row is simulated with the
+core extracted from its layout and the other blocks from their schematics.
 
 ## 1 Block diagram
 
 The Brokaw core sets VREF = (1 + Ra/Rb) VB. The op-amp closes the core loop,
 the trim ladder sets the collector-current ratio and so only the PTAT term,
-and the curvature branch adds (R2/R3) VT ln(T/T0) to VB.
+and the curvature branch adds (R2/R3) VT ln(T/T0) to VB. The op-amp's
+Miller capacitor returns to its first stage through a common gate held from
+ground, so the supply does not couple into VREF through it, and a headroom
+limiter turns the second stage off while the core lacks headroom at low VDD,
+which keeps VREF from overshooting during power-up.
 
 ```
             VDD
    ┌─────────┼────────────┬─────────────┬──────────────┬────────────┐
  vref_bias  vref_startup  vref_trim     vref_core      vref_curv    vref_opamp
- (Q3 PTAT,  (injects      (32-tap rppd  (Q1 64 x Nx=1, (Qc 64,      (two-stage
-  VCAS,      while VREF    ladder,      Q2 128 x Nx=4, Iconst OTA,  Miller,
-  nbias)     < 0.6-0.8 V)  hv switch    cascodes,      ec mirror,   Cc 90x90 um)
-   │          │            tree) ─ g1 ─ input pair) ─  R3 to E)      │
+ (Q3 PTAT,  (injects      (32-tap rppd  (Q1 64 x Nx=1, (Qc 64,      (two-stage,
+  VCAS,      while VREF    ladder,      Q2 128 x Nx=4, Iconst OTA,  current-
+  nbias)     < 0.86-0.9 V) hv switch    cascodes,      ec mirror,   buffer Cc,
+   │          │            tree) ─ g1 ─ input pair) ─  R3 to E)   limiter)
    │          │                 │       │ d1 d2 ───────────────────── ┘
    │          │               TRIM4:0   │                 │          │
    └──────────┴─────────────────────────┴──── VREF ───────┴──────────┘ ── 10 pF
@@ -38,9 +43,9 @@ The blocks are one file each under `spice/`, with their ports as follows.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| vref_core | Q1, Q2, Q3 (generated array), cascodes, R1, R2, R5, RL1 fixed part, RL2, Ra, Rb, op-amp input pair | vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c |
+| vref_core | Q1, Q2, Q3 (generated array), cascodes, R1, R2, R5, RL1, RL2, Ra, Rb and Rt as chains of unit rppd segments, op-amp input pair; drawn | vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c |
 | vref_pair | op-amp input pair, instanced in the core | g1 g2 tail d1 d2 vss |
-| vref_opamp | tail, load mirror, second stage, Miller capacitor and zero resistor | vdd vss tail d1 d2 out nbias |
+| vref_opamp | tail, load mirror, second stage, current-buffer compensation (18 pF and 4 pF), headroom limiter | vdd vss tail d1 d2 out nbias q3c |
 | vref_trim | graded 31-segment ladder, 5-level switch tree, bit buffers | vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 |
 | vref_curv | Qc, R3, R4, Iconst OTA and follower, ec mirror | vdd vss vref vb e vcas vt nbias ota_out fgate |
 | vref_bias | mirror of Q3's PTAT current, nbias, rhigh trickle, VCAS replica | vdd vss vref vcas q3c nbias |
