@@ -31,6 +31,11 @@ KEPT_FROM   = 30e-6
 STOP        = 31e-6
 TIME_STEP   = 20e-9
 
+# The step is held to 10 ns. With ngspice's own step, one of 120 further
+# samples at slow_cold stopped 1.4 us into the code change with a time step
+# too small in Q3.
+STEP_LIMIT  = 10e-9
+
 # Starting values of the two mid-code processes
 CORNER_NODESETS = {"slow_cold": "benches/nodeset_slow_cold.inc", "fast_hot": "benches/nodeset_fast_hot.inc"}
 
@@ -125,7 +130,7 @@ op
 let vref_mid_again = v(vref)
 print vref_mid_again
 option noinit
-tran {TIME_STEP:g} {STOP:g} {KEPT_FROM:g}
+tran {TIME_STEP:g} {STOP:g} {KEPT_FROM:g} {STEP_LIMIT:g}
 set filetype=binary
 write settled.raw
 .endc

@@ -117,7 +117,43 @@ the model and its agreement row, the drawn and extracted core, the kit-rule
 script, the model and layout faults, the crossing runs and the datasheet's
 layout figures.
 
-## 3 Use
+## 3 Drawn core
+
+The core is drawn by `layout/vref_core.py`, which places the kit's own
+PCells from the SG13_dev library one at a time and wires them. The npn
+array holds Q1 (64 units), Q2 (128 units of Nx = 4) and Q3 (8 units) in 23
+rows, with Q1 and Q2 in separate rows mirrored about the Q3 row, so that
+their centroids coincide at (63.65, 78.21) um. A ring of dummy npns and a
+substrate-tie ring surround it. Each ratio resistor is a chain of straight
+rppd segments of one width, interdigitated with its partner and with dummy
+segments at the ends, as listed below.
+
+| Resistors | Segments | Segment (w by l) |
+|---|---|---|
+| R1 with R2 | 9 and 16 | 2 by 10.18 um |
+| RL1 with RL2 | 11 and 23 | 2 by 44.58 um |
+| Ra with Rb and Rt | 5, 75 and 24 | 2 by 19.85 um |
+| R5 | 16 | 1 by 65.37 um |
+
+The op-amp's input pair is drawn as its ABBA quad inside the core, and the
+cascodes MC1 to MC3 beside the array. Every port is labelled on metal in the
+top cell.
+
+![Drawn core](doc/vref_core_layout.png)
+
+The core measures 204.0 by 285.4 um, an area (vref_core.area_um2) of
+58,220 um2, with 3230.6 fF of extracted wiring capacitance (DRC clean, LVS
+matched, from `signoff run signoff/vref_core.toml` of CI_RUN). Beside the kit's
+DRC deck, the project measures two of the kit's rules itself on the built
+core ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25),
+with `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of
+a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
+lines. On the core it reports 0 violations in 6 checks, with 287 N+ areas
+measured for LU.b; there is no TopMetal2 and no metal line wider than 10 um,
+so those rules have nothing to judge. Its tests build small layouts with a
+known answer.
+
+## 4 Use
 
 The sign-off command `signoff` is a tool that the project needs. It
 supplies the kit's corner models, runs every bench at every locked corner and
@@ -125,13 +161,15 @@ judges the rows. Besides it, the project needs ngspice 45 with the kit's OSDI
 models, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the packages of
 `requirements.txt`.
 
-Two commands do all the set-up.
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job at typical: the fit and VR0, VREF at mid code, the trim and the temperature curve after trim, supply current and loop margins, each with its rows |
-| `make test` | the pytest tests of the Python package, then `signoff run` on each configuration in `signoff/` |
-| `make plots` | rewrites `doc/vref_temperature.png` from the main job's trim_tc run |
+| `make` | the main job at typical: the fit and VR0, VREF at mid code, the trim and the temperature curve after trim, supply current and loop margins, each with its rows, on the extracted core |
+| `make layout` | draws the core from the kit's PCells into `build/gds/vref_core.gds` (`layout/vref_core.py`) |
+| `make kit-rules` | the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core |
+| `make test` | the pytest tests of the Python package, the kit-rule measurement, then `signoff run` on each configuration in `signoff/` |
+| `make plots` | rewrites `doc/vref_temperature.png` from the main job's trim_tc run and `doc/vref_core_layout.png` from the GDS |
 | `make nodeset` | rewrites the generated nodesets in `benches/` |
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
@@ -140,7 +178,7 @@ clone of commit e78cb94 with an empty HOME, the whole CI run took 228 s on
 8 cores, of which `make test` took 226 s and the sign-off's specification
 check 215 s.
 
-## 4 Files
+## 5 Files
 
 The repository is laid out as follows.
 
