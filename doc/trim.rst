@@ -45,18 +45,21 @@ code at 27 C, starting from the corner's nodesets, and the trim calculator
 picks the code. The second repeats the mid-code measurement and then changes
 the code as a tester does. The TRIM pins, driven through their 1 kOhm source
 impedance, ramp to the chosen code in 1 us, and the transient runs on for
-9 us after the ramp. The settled voltage of every circuit node of that run is
-written as a nodeset for the third process, which solves the operating point
-at the chosen code at 27 C and then sweeps temperature in 5 C steps from
-25 C up to 125 C and from 25 C down to -40 C.
+29 us after the ramp with its step held to 10 ns. The settled voltages of
+that run are written as nodesets for the third process, on the nodes that
+the corner's nodeset file names. The third process solves the operating
+point at the chosen code at 27 C and then sweeps temperature in 5 C steps
+from 25 C up to 125 C and from 25 C down to -40 C.
 
 The third process starts from the sample's own state at its own code, because
 an operating point solved directly after a code change, from the mid-code
-nodesets, can fail far from mid code. Device-internal nodes cannot be named
-in a nodeset and are left to the solver. The nodesets are released before the
-solution converges, so the result is checked against the transient. Ramps of
-10 ns stopped the transient with a time step too small at code 0, which is
-why the pins ramp in 1 us.
+nodesets, can fail far from mid code. Nodesets on every node of the drawn
+core stopped the operating point at fast_hot, where the corner file's nodes
+solve at once. The nodesets are released before the solution converges, so
+the result is checked against the transient. Ramps of 10 ns stopped the
+transient with a time step too small at code 0, which is why the pins ramp
+in 1 us, and one sample of 120 at slow_cold stopped with ngspice's own step,
+which is why the step is held.
 
 A sample fails, and the bench exits with an error, when any check in the
 table below is not met.
