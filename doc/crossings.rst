@@ -951,6 +951,15 @@ results are given below.
      - 0.7601 to 0.788
      - 1 by 22
      - ``signoff sim signoff/vref.toml trim_tc --corner fast_hot --samples 120 --seed 1000 -j 3 --out build/mc120_fast_hot``
+   * - slow_cold, step held
+     - 120
+     - 120
+     - 8.817 to 16.421
+     - -0.0624 to 0.0754
+     - 0.1495 to 0.1547
+     - 0.7582 to 0.7855
+     - 1 by 22
+     - ``signoff sim signoff/vref.toml trim_tc --corner slow_cold --samples 120 --seed 1000 -j 8 --out build/mc120b_slow_cold``
 
 Every figure that was produced meets its limit. At typ and fast_hot the
 ranges are those of the printed summary, and they agree with the samples'
@@ -960,6 +969,11 @@ The summary then gives every row as not measured and prints no range, so
 the slow_cold ranges are taken from the logs of the other 119 samples. The
 failed sample's log is
 ``build/mc120_slow_cold/spec/trim_tc/slow_cold_sample_10000059/command.log``.
+
+The trim bench now holds the step of its code change to 10 ns, and the
+slow_cold run was repeated with it (the row "slow_cold, step held", after
+commit 4b57c0e). Every one of the 120 samples gave its figures, sample
+10000059 included, and the ranges are those of the printed summary.
 
 The typ run copied its netlists before the start-up detector was changed,
 so it ran with the former detector of 2 um by 11 um. The slow_cold and
@@ -987,4 +1001,5 @@ The crossing runs leave these points open:
    temperature, codes, supply, PSRR, loop and offset start-up benches, or any
    mismatch sample, run at any crossing.
 4. One of the 120 further samples at slow_cold (10000059) failed to
-   simulate in the code change, so it has no trim figures.
+   simulate in the code change of the first run. With the code change's
+   step held to 10 ns, the repeated run gives every sample its figures.

@@ -113,8 +113,8 @@ branch on d2. Its inner loop crossed 0 dB again near 2.5 MHz, which 4 pF from
 d1 to VDD damps, and the loop bench takes the smaller margin of the first and
 the last crossing. The drawn core's wiring then took the margin at typ from
 61 to 47 degrees with 12 pF, so the capacitor is 18 pF, and the second
-stage's sink was cut to 2 uA to keep fast_hot under the supply-current limit
-(77.5 uA, supply bench, fast_hot, with the core extracted).
+stage's sink was cut to 2 uA to keep the supply current under 80 uA at
+fast_hot too (77.5 uA, supply bench, fast_hot, with the core extracted).
 
 10 Chains of resistor segments move VREF at mid code
 ----------------------------------------------------
@@ -180,10 +180,13 @@ headroom back, so M6 drove VREF up. Three attempts were made.
        to 42.0 degrees at fast_hot (loop bench), so it was not kept.
    * - Sense 2/1, now built
      - 1.5 V dip 2.04 % or less at every corner; 2.0 V dip 3.54 % (typ),
-       4.38 % (slow_cold) and 6.07 % (fast_hot).
+       4.38 % (slow_cold) and 6.07 % (fast_hot). With the start-up detector
+       of note 14 the CI run of commit 4b57c0e gives 3.55, 4.20 and
+       6.04 %.
 
-The dips whose edges follow the slope of the 10 us ramp peak at 2.59 % or
-less at every corner, and the ramps at 2.45 % or less. The 1 us edge case
+The dips whose edges follow the slope of the 10 us ramp peak at 2.34 % or
+less at every corner, and the ramps at 2.56 % or less (CI run of commit
+4b57c0e). The 1 us edge case
 stays open at fast_hot as the row overshoot_dip_fast_edge.
 
 14 Slow start of some samples at slow_cold

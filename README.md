@@ -64,58 +64,85 @@ The macro's pins are listed below.
 
 ## 2 Results
 
-The table below is spec/table.md of the `signoff run signoff/vref.toml` that
-`.ci/run` made on a clean clone of commit e78cb94 (circuits and benches as
-at 6af58b4), at the three locked
-corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs passives
-and hbt; fast_hot: ff, 3.6 V, 125 C, bcs), with 40 fixed-seed mismatch
-samples per corner in trim_tc. Every figure is from the schematic, with
-junction areas and estimated wire loads; none is extracted or from the model.
+The tables below are spec/table.md of the `signoff run` on each
+configuration that `.ci/run` made on a clean clone of commit 4b57c0e with an
+empty HOME, at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss,
+3.0 V, -40 C, wcs passives and hbt; fast_hot: ff, 3.6 V, 125 C, bcs), with
+40 fixed-seed mismatch samples per corner where a row names samples. Every
+figure simulates the core extracted from its layout (capacitance only) and
+the other blocks from their schematics, with estimated wire loads between
+blocks. The sign-off writes "on the schematic" for such figures because the
+other blocks are not drawn. No figure is from the model, which is not
+written yet.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.068 | % | typ | met, schematic |
-| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.494 | % | slow_cold | met, schematic |
-| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 13.5 | ppm/C | slow_cold sample 33 | met, schematic |
-| VREF at 27 C after trim against the typical VR0 | -0.3 to 0.3 | 0.078 | % | fast_hot sample 22 | met, schematic |
-| VREF at 27 C before trim, sigma over mean | at most 0.005 | 0.0030 | | fast_hot, 40 samples | met, schematic |
-| Temperature coefficient after trim at typical (stretch) | at most 15 | 10.2 | ppm/C | typ sample 27 | met, schematic |
-| PSRR at 1 kHz | at least 45 | 53.0 | dB | slow_cold | met, schematic |
-| Supply current | at most 80 | 52.3 | uA | typ | met, schematic |
-| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 4.3e-5 | % | fast_hot | met, schematic |
-| Worst final VREF error over the start-up cases | at most 1 | 4.4e-5 | % | fast_hot | met, schematic |
-| Loop phase margin with a 10 pF load | at least 50 | 69.5 | deg | typ | met, schematic |
-| Phase margin of the curvature branch's current loop | at least 50 | 82.8 | deg | fast_hot | met, schematic |
-| Model against transistors, VREF at mid code, -40 to 125 C | at most 1 | | mV | | not measured, pending |
-| m' of the free fit | | 4.189 | | typ | measured, schematic |
-| n of the free fit | | 0.997 | | typ | measured, schematic |
-| VR0 = VG(0) + (m' - n) VT0 | | 1.06385 | V | typ | measured, schematic |
-| Error of the linear VG(T) with VG(0) = 1.20595 V | | 5.62 | mV | typ | measured, schematic |
+The rows of the specification are listed first.
+
+| Row | Limit | Worst | Unit | Where | Status | Figure from |
+|---|---|---|---|---|---|---|
+| VREF at mid code against VR0, typical corner | at least -1.5, at most 1.5 | 0.16412 | % | typ | met | extracted core |
+| VREF at mid code against VR0, every corner | at least -1.5, at most 1.5 | 0.5694 | % | slow_cold | met | extracted core |
+| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 16.217 | ppm/C | slow_cold sample 30 | met | extracted core |
+| VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0719 | % | slow_cold sample 9 | met | extracted core |
+| VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.0028539 |  | fast_hot, sigma/mean of 40 samples | met | extracted core |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 15.891 | ppm/C | typ sample 30 | missed (stretch) | extracted core |
+| PSRR at 1 kHz | at least 45 | 77.285 | dB | fast_hot | met | extracted core |
+| Supply current | at most 80 | 57.16 | uA | typ | met | extracted core |
+| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.00011087 | % | slow_cold | met | extracted core |
+| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 4.4603e-05 | % | slow_cold | met | extracted core |
+| Loop phase margin with a 10 pF load | at least 50 | 56.48 | deg | fast_hot | met | extracted core |
+| Phase margin of the curvature branch's current loop | at least 50 | 82.981 | deg | fast_hot | met | extracted core |
+| Model against transistors, VREF at mid code from -40 to 125 C | at most 1 |  | mV |  | not measured | model, not written |
+| Effective temperature exponent of the saturation current, m' | no limit | 4.1894 |  | typ | measured (stretch) | extracted core |
+| Temperature exponent of the collector current, n | no limit | 0.99713 |  | typ | measured (stretch) | extracted core |
+| Zero-drift target VR0 = VG(0) + (m' - n) VT0 | no limit | 1.0639 | V | typ | measured (stretch) | extracted core |
+| Largest error of the linear VG(T) with VG(0) = 1.20595 V | no limit | 5.6178 | mV | typ | measured (stretch) | extracted core |
+| VREF at mid code against VR0, core extracted, every corner (signoff/vref_core.toml) | at least -1.5, at most 1.5 | 0.5694 | % | slow_cold | met | extracted core |
 
 The project adds rows of its own, from the same run.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Committed trim target against the typical fit | -0.1 to 0.1 | -0.0012 | mV | typ | met, schematic |
-| Smallest VREF step between adjacent codes | at least 0.10 | 0.133 | % | typ | met, schematic |
-| Largest VREF step between adjacent codes | at most 0.16 | 0.138 | % | typ | met, schematic |
-| VREF at code 0 against code 15.5 | at most -2 | -2.098 | % | typ | met, schematic |
-| VREF at code 31 against code 15.5 | at least 2 | 2.098 | % | typ | met, schematic |
-| Final error with 4 sigma of op-amp offset, restarts | at most 1 | 1.7e-5 | % | slow_cold | met, schematic |
-| Lowest final VREF with 4 sigma of op-amp offset | at least 1.0 | 1.067 | V | slow_cold | met, schematic |
-| Least ec mirror headroom after trim, -40 to 125 C | at least 0.1 | 0.149 | V | slow_cold sample 3 | met, schematic |
+| Row | Limit | Worst | Unit | Where | Status | Figure from |
+|---|---|---|---|---|---|---|
+| Committed trim target against the fit of the typical corner | at least -0.1, at most 0.1 | -0.0012 | mV | typ | met | extracted core |
+| Smallest VREF step between adjacent trim codes, 27 C | at least 0.1 | 0.13273 | % | typ | met | extracted core |
+| Largest VREF step between adjacent trim codes, 27 C | at most 0.16 | 0.13842 | % | typ | met | extracted core |
+| VREF at code 0 against VREF at code 15.5 | at most -2 | -2.0995 | % | typ | met | extracted core |
+| VREF at code 31 against VREF at code 15.5 | at least 2 | 2.0993 | % | typ | met | extracted core |
+| Worst final VREF error with 4 sigma of op-amp offset, held low and 1 ms ramp | at most 1 | 3.9731e-05 | % | slow_cold | met | extracted core |
+| Lowest final VREF with 4 sigma of op-amp offset, either sign | at least 1 | 1.0667 | V | slow_cold | met | extracted core |
+| Least drain headroom of the ec mirror over -40 to 125 C after trim | at least 0.1 | 0.1492 | V | slow_cold sample 30 | met | extracted core |
+| VREF peak above its final value over a 10 us supply ramp | at most 5 | 0.55796 | % | fast_hot | met | extracted core |
+| VREF peak above its final value over a 100 us supply ramp | at most 5 | 2.5602 | % | fast_hot | met | extracted core |
+| VREF peak above its final value over a 1 ms supply ramp | at most 5 | 2.4314 | % | typ | met | extracted core |
+| VREF peak above final after dips to 1.5 V and 2.0 V, edges at the 10 us ramp's slope | at most 5 | 2.3356 | % | slow_cold | met | extracted core |
+| VREF peak above final after dips to 1.5 V and 2.0 V with 1 us edges | at most 5 | 6.0406 | % | fast_hot | missed | extracted core |
+| Lowest VDD with VREF within 1 % of final on a 1 ms ramp | at most 3 | 2.16 | V | slow_cold | met (stretch) | extracted core |
+| Highest VCE of Q1, Q2, Q3 and the Qc group over the ramps and dips | at most 1.2 | 0.77962 | V | slow_cold | met | extracted core |
+| Highest VCE of Q1, Q2, Q3 and the Qc group over -40 to 125 C after trim | at most 1.2 | 0.7881 | V | fast_hot sample 27 | met | extracted core |
+| VREF error 20 us after a 10 us supply ramp, mismatch samples | at most 1 | 0.0042946 | % | slow_cold sample 15 | met | extracted core |
+| VREF peak above its final value over a 10 us supply ramp, mismatch samples | at most 5 | 0.82911 | % | fast_hot sample 6 | met | extracted core |
+| Supply rejection at 10 kHz | at least 30 | 61.757 | dB | slow_cold | met (stretch) | extracted core |
+| Supply rejection at 100 kHz | at least 20 | 39.855 | dB | slow_cold | met (stretch) | extracted core |
+| Supply rejection at 1 MHz | at least 0 | 8.637 | dB | slow_cold | met (stretch) | extracted core |
+
+The tc_trimmed_typical_stretch row is a stretch goal and gates nothing. One
+sample of 40 at typ (sample 30) reached 15.89 ppm/C against the stretch
+bound of 15 ppm/C, while every sample meets the specification's 40 ppm/C.
+The row overshoot_dip_fast_edge is the project's own case of a dip whose
+1 us return edge is over four times steeper than the 10 us ramp. It misses
+at fast_hot (6.04 %) and stands in `signoff/pending` with the three attempts
+of the design failures note 13.
 
 The trimmed curve at the typical corner is shown below (`make plots`, from
-the trim_tc run of `make`; nominal sample, code 15). It is 1.45 mV peak to
-peak, and the rise above 100 C is the collector-substrate leakage of Q2.
+the trim_tc run of `make`; nominal sample, code 15).
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
-The verdict of that run is SIGNOFF OPEN. Only a last line of SIGNOFF PASS
-is signed off. The open items stand in `signoff/pending`, which CI prints:
-the model and its agreement row, the drawn and extracted core, the kit-rule
-script, the model and layout faults, the crossing runs and the datasheet's
-layout figures.
+The verdict of the run on signoff/vref.toml is SIGNOFF OPEN, and that on
+signoff/vref_core.toml is SIGNOFF PASS (DRC, LVS, extraction, its row and
+both of its faults). Only a last line of SIGNOFF PASS is signed off. The
+open items stand in `signoff/pending`, which CI prints: the overshoot after
+a fast dip at fast_hot, the model and its agreement row, the long sweeps,
+the model's fault and the datasheet.
 
 ## 3 Drawn core
 
@@ -143,7 +170,7 @@ top cell.
 
 The core measures 204.0 by 285.4 um, an area (vref_core.area_um2) of
 58,220 um2, with 3230.6 fF of extracted wiring capacitance (DRC clean, LVS
-matched, from `signoff run signoff/vref_core.toml` of CI_RUN). Beside the kit's
+matched, from `signoff run signoff/vref_core.toml` of the CI run above). Beside the kit's
 DRC deck, the project measures two of the kit's rules itself on the built
 core ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25),
 with `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of
@@ -174,9 +201,9 @@ The make targets are listed below.
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
 `.ci/run` installs the Python packages and calls `make test`. On a clean
-clone of commit e78cb94 with an empty HOME, the whole CI run took 228 s on
-8 cores, of which `make test` took 226 s and the sign-off's specification
-check 215 s.
+clone of commit 4b57c0e with an empty HOME, the whole CI run took 802 s
+(13 min 22 s) on 8 cores, of which `make test` took 801 s and the
+specification check of signoff/vref.toml 765 s.
 
 ## 5 Files
 
@@ -186,8 +213,9 @@ The repository is laid out as follows.
 |---|---|
 | `spice/` | one block a file, the generated npn array and its generator |
 | `benches/` | ngspice decks and the Python command benches, generated nodesets |
+| `layout/` | the core's layout script and its plot |
 | `benches/blocks/` | block testbenches, run by `scripts/run_deck.py` |
-| `vref/` | the VG(T) fit, the trim-code calculator and the box-method TC |
+| `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches and the kit-rule measurement |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the production trim, the design review and the design failures |
+| `doc/` | the production trim, the design review, the crossing runs and the design failures |
