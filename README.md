@@ -133,7 +133,9 @@ at fast_hot (6.04 %) and stands in `signoff/pending` with the three attempts
 of the design failures note 13.
 
 The trimmed curve at the typical corner is shown below (`make plots`, from
-the trim_tc run of `make`; nominal sample, code 15).
+the trim_tc run of `make` at commit e0523e6; nominal sample, code 15, core
+extracted). It is 1.60 mV peak to peak, and the rise above 100 C is the
+collector-substrate leakage of Q2.
 
 ![VREF after trim against temperature](doc/vref_temperature.png)
 
