@@ -286,7 +286,7 @@ The compensation branches add about 6.8 uA of supply current at typ.
 The open items are listed in the sign-off's pending list with their reasons.
 Of the measured rows, only overshoot_dip_fast_edge is open: after a dip to
 2.0 V with a 1 us return edge VREF peaks 6.04 % above final at fast_hot
-(CI run of commit 4b57c0e), after the three attempts of failure note 13.
+(CI run of commit 4b57c0e), after the four attempts of failure note 13.
 The stretch row tc_trimmed_typical_stretch reached 15.89 ppm/C on one of 40
 samples at typ against its bound of 15 ppm/C; it gates nothing, and every
 sample meets the specification's 40 ppm/C. The whole circuit's DC solution

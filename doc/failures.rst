@@ -164,7 +164,7 @@ With the limiter's sense at 20/1, a supply that dipped to 1.5 V and came
 back within 1 us lifted VREF 6.92 % above final at slow_cold and 5.30 % at
 fast_hot (overshoot bench). The sense let the limiter go as soon as the tail
 passed about 0.78 V, while VDD was still rising and before the core had its
-headroom back, so M6 drove VREF up. Three attempts were made.
+headroom back, so M6 drove VREF up. Four attempts were made.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,11 @@ headroom back, so M6 drove VREF up. Three attempts were made.
        4.38 % (slow_cold) and 6.07 % (fast_hot). With the start-up detector
        of note 14 the CI run of commit 4b57c0e gives 3.55, 4.20 and
        6.04 %.
+   * - 1 pF from VDD to the limiter's hold node, on top of the above
+     - 2.0 V dip with 1 us edges 3.44, 3.48 and 3.79 %, but a 1 ms ramp
+       then peaked 22.9 % above final at typ and a 100 us ramp 5.5 % at
+       fast_hot (scratch runs of the overshoot bench's cases), so it was not
+       kept.
 
 The dips whose edges follow the slope of the 10 us ramp peak at 2.34 % or
 less at every corner, and the ramps at 2.56 % or less (CI run of commit

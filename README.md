@@ -129,7 +129,7 @@ sample of 40 at typ (sample 30) reached 15.89 ppm/C against the stretch
 bound of 15 ppm/C, while every sample meets the specification's 40 ppm/C.
 The row overshoot_dip_fast_edge is the project's own case of a dip whose
 1 us return edge is over four times steeper than the 10 us ramp. It misses
-at fast_hot (6.04 %) and stands in `signoff/pending` with the three attempts
+at fast_hot (6.04 %) and stands in `signoff/pending` with the four attempts
 of the design failures note 13.
 
 The trimmed curve at the typical corner is shown below (`make plots`, from
