@@ -47,53 +47,39 @@ cload vref 0 10p
 # held node on the other side
 DRIVEN = {"supply", "high", "xdut.amp_out", "xdut.ota_out"}
 
-ANALYSES = """
-* main loop, amp_out to vref
-alter @v.xdut.vmain[acmag] = 1
+def loop_gain(title, probe, drive, held, plot, gain, prefix):
+    """Tian's loop gain at one break, from plots acPLOT (voltage) and acPLOT+1 (current)."""
+    return f"""
+* {title}
+alter @v.xdut.v{probe}[acmag] = 1
 ac dec 40 1 1g
-alter @v.xdut.vmain[acmag] = 0
-alter @i.xdut.imain[acmag] = 1
+alter @v.xdut.v{probe}[acmag] = 0
+alter @i.xdut.i{probe}[acmag] = 1
 ac dec 40 1 1g
-alter @i.xdut.imain[acmag] = 0
-let tv = -ac1.v(xdut.amp_out)/ac1.v(vref)
-let ix = -ac2.i(v.xdut.vmain)
+alter @i.xdut.i{probe}[acmag] = 0
+let tv = -ac{plot}.v({drive})/ac{plot}.v({held})
+let ix = -ac{plot + 1}.i(v.xdut.v{probe})
 let ti = (1 - ix)/ix
-let tm = (tv*ti - 1)/(tv + ti + 2)
-let tm_db = db(tm)
-let tm_deg = 180/pi*cph(tm)
-meas ac loop_gain_1k_db find tm_db at=1k
-* The inner loop of the current-buffer compensation can lift the gain above
-* 0 dB again near a few MHz, so the margin is taken at the first and the last
-* falling crossing, and the smaller one is the loop's.
-meas ac ugf_hz when tm_db=0 fall=1
-meas ac ugf_phase_deg find tm_deg when tm_db=0 fall=1
-meas ac ugf_last_hz when tm_db=0 fall=LAST
-meas ac ugf_last_phase_deg find tm_deg when tm_db=0 fall=LAST
-let pm_first = 180 + ugf_phase_deg
-let pm_last = 180 + ugf_last_phase_deg
-let pm = min(pm_first, pm_last)
-echo "pm_deg = $&pm"
-
-* curvature loop, ota_out to fgate
-alter @v.xdut.vcurv[acmag] = 1
-ac dec 40 1 1g
-alter @v.xdut.vcurv[acmag] = 0
-alter @i.xdut.icurv[acmag] = 1
-ac dec 40 1 1g
-let tv = -ac3.v(xdut.ota_out)/ac3.v(xdut.fgate)
-let ix = -ac4.i(v.xdut.vcurv)
-let ti = (1 - ix)/ix
-let tc = (tv*ti - 1)/(tv + ti + 2)
-let tc_db = db(tc)
-let tc_deg = 180/pi*cph(tc)
-meas ac curvature_gain_1k_db find tc_db at=1k
-meas ac curvature_ugf_hz when tc_db=0 fall=1
-meas ac curvature_ugf_phase_deg find tc_deg when tc_db=0 fall=1
-meas ac curvature_ugf_last_hz when tc_db=0 fall=LAST
-meas ac curvature_ugf_last_phase_deg find tc_deg when tc_db=0 fall=LAST
-let cpm = min(180 + curvature_ugf_phase_deg, 180 + curvature_ugf_last_phase_deg)
-echo "curvature_pm_deg = $&cpm"
+let gain = (tv*ti - 1)/(tv + ti + 2)
+let gain_db = db(gain)
+let gain_deg = 180/pi*cph(gain)
+meas ac {gain} find gain_db at=1k
+meas ac {prefix}ugf_hz when gain_db=0 fall=1
+meas ac {prefix}ugf_phase_deg find gain_deg when gain_db=0 fall=1
+meas ac {prefix}ugf_last_hz when gain_db=0 fall=LAST
+meas ac {prefix}ugf_last_phase_deg find gain_deg when gain_db=0 fall=LAST
+let {prefix}pm = min(180 + {prefix}ugf_phase_deg, 180 + {prefix}ugf_last_phase_deg)
+echo "{prefix}pm_deg = $&{prefix}pm"
 """
+
+
+# The inner loop of the current-buffer compensation can lift the main loop's
+# gain above 0 dB again near a few MHz, so each margin is taken at the first
+# and the last falling crossing, and the smaller one is the loop's.
+ANALYSES = (loop_gain("main loop, amp_out to vref", "main", "xdut.amp_out", "vref", 1,
+                      "loop_gain_1k_db", "")
+            + loop_gain("curvature loop, ota_out to fgate", "curv", "xdut.ota_out", "xdut.fgate", 3,
+                        "curvature_gain_1k_db", "curvature_"))
 
 FIGURES = ("loop_gain_1k_db", "ugf_hz", "ugf_phase_deg", "ugf_last_hz", "ugf_last_phase_deg", "pm_deg",
            "curvature_gain_1k_db", "curvature_ugf_hz", "curvature_ugf_phase_deg", "curvature_ugf_last_hz",
@@ -102,26 +88,12 @@ FIGURES = ("loop_gain_1k_db", "ugf_hz", "ugf_phase_deg", "ugf_last_hz", "ugf_las
 
 def main():
     circuit = CIRCUIT.format(root=ROOT)
-    nodes = settled.power_up("loop_power_up", circuit)
-    (spicerun.run_folder() / "pins.inc").write_text(settled.pins(nodes, DRIVEN))
-
-    deck = circuit.replace("SUPPLY_WAVE", "") + """
-.include pins.inc
-.control
-set noaskquit
-op
-set filetype=binary
-write loop_op.raw
-""" + ANALYSES + """
-.endc
-"""
-    text = spicerun.run("loop_ac", deck)
-    worst = settled.check_pins("loop_op")
+    text, worst = settled.held_run("loop", circuit, circuit.replace("SUPPLY_WAVE", ""), DRIVEN,
+                                   "set noaskquit\n" + ANALYSES)
     print(f"pin_current_max_na = {worst * 1e9:.4f}")
     for name in FIGURES:
         print(f"{name} = {spicerun.value(text, name):.6g}")
     return 0
-
 
 if __name__ == "__main__":
     try:

@@ -39,29 +39,18 @@ FREQUENCIES = {"psrr_1k_db": "1k", "psrr_10k_db": "10k", "psrr_100k_db": "100k",
 
 def main():
     circuit = CIRCUIT.format(root=ROOT)
-    nodes = settled.power_up("psrr_power_up", circuit.replace("AC_STIMULUS", ""))
-    (spicerun.run_folder() / "pins.inc").write_text(settled.pins(nodes, DRIVEN))
-
     measures = "\n".join(f"meas ac {name} find rejection_db at={frequency}"
                          for name, frequency in FREQUENCIES.items())
-    deck = circuit.replace("SUPPLY_WAVE", "").replace("AC_STIMULUS", "ac 1") + f"""
-.include pins.inc
-.control
-op
-set filetype=binary
-write psrr_op.raw
-ac dec 40 1 100meg
+    analyses = f"""ac dec 40 1 100meg
 let rejection_db = -db(v(vref)/v(supply))
-{measures}
-.endc
-"""
-    text = spicerun.run("psrr_ac", deck)
-    worst = settled.check_pins("psrr_op")
+{measures}"""
+    text, worst = settled.held_run("psrr", circuit.replace("AC_STIMULUS", ""),
+                                   circuit.replace("SUPPLY_WAVE", "").replace("AC_STIMULUS", "ac 1"),
+                                   DRIVEN, analyses)
     print(f"pin_current_max_na = {worst * 1e9:.4f}")
     for name in FREQUENCIES:
         print(f"{name} = {spicerun.value(text, name):.3f}")
     return 0
-
 
 if __name__ == "__main__":
     try:

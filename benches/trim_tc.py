@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vref import settled as settled_state
 from vref import spicerun, tc, trim
 from vref.target import VR0_TYPICAL
 
@@ -172,32 +173,17 @@ wrdata cold.txt v(vref) {EC} {MIRROR} {VCE_NODES}
 
 def read_settled(path):
     """The last point of every node voltage in a binary raw file, and VREF over all points."""
-    data = path.read_bytes()
-    head, marker, body = data.partition(b"Binary:\n")
-    if not marker:
-        raise spicerun.SimulationError(f"{path.name} is not a binary raw file")
-    lines = head.decode(errors="replace").split("\n")
-    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise spicerun.SimulationError(f"{path.name} gives no variable or point count") from None
-    if fields.get("Flags", "").strip() != "real" or points < 2:
-        raise spicerun.SimulationError(f"{path.name} holds {points} points of kind '{fields.get('Flags', '').strip()}'")
-    start = lines.index("Variables:") + 1
-    variables = [lines[start + index].split() for index in range(count)]
-    if len(body) < 8 * count * points:
-        raise spicerun.SimulationError(f"{path.name} is cut short")
-    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    variables, values = settled_state.read_raw(path)
+    if len(values) < 2:
+        raise spicerun.SimulationError(f"{path.name} holds {len(values)} points")
     if abs(values[-1, 0] - STOP) > TIME_STEP:
         raise spicerun.SimulationError(f"{path.name} ends at {values[-1, 0] * 1e6:g} us, not {STOP * 1e6:g} us")
 
     nodes, vref = {}, None
-    for (_, name, kind), column in zip(variables, values.T):
+    for (name, kind), column in zip(variables, values.T):
         if kind != "voltage":
             continue
-        node = re.sub(r"^v\((.*)\)$", r"\1", name)
+        node = settled_state.node_name(name)
         nodes[node] = float(column[-1])
         if node == "vref":
             vref = column.copy()

@@ -47,8 +47,6 @@ SKIPPED = (".dt", ".s1", ".t")
 CORE = "xdut.xloop.xcore."
 CORE_NETS = {"q1c", "q2c", "q3col", "e2", "e3", "c2"}
 
-# Resistor joints stop a KLU run (vref.spicerun.nodeset_allowed).
-
 
 def final_state(raw):
     lines = raw.read_text().split("\n")
@@ -77,11 +75,11 @@ def settle(corner, celsius):
 
 def kept(name):
     net = name[2:-1]
+    # Resistor joints and device internals are left out (spicerun.nodeset_allowed)
     if net.startswith(CORE) and net[len(CORE):] not in CORE_NETS:
         return False
-    if not spicerun.nodeset_allowed(net):
-        return False
-    return (name == "v(vref)" or name.startswith("v(xdut.")) and "#" not in net and not net.endswith(SKIPPED)
+    return ((name == "v(vref)" or name.startswith("v(xdut.")) and spicerun.nodeset_allowed(net)
+            and not net.endswith(SKIPPED))
 
 
 def write(corner, output, state, celsius=CELSIUS):

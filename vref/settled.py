@@ -119,3 +119,20 @@ def check_pins(name):
                                        "the power-up did not settle to the equilibrium")
     raw.unlink()
     return worst
+
+
+def held_run(name, circuit, small_signal, driven, analyses):
+    """Power CIRCUIT up, hold SMALL_SIGNAL at that state, run ANALYSES; output and worst pin current."""
+    nodes = power_up(f"{name}_power_up", circuit)
+    (spicerun.run_folder() / "pins.inc").write_text(pins(nodes, driven))
+    deck = small_signal + f"""
+.include pins.inc
+.control
+op
+set filetype=binary
+write {name}_op.raw
+{analyses}
+.endc
+"""
+    text = spicerun.run(f"{name}_ac", deck)
+    return text, check_pins(f"{name}_op")
