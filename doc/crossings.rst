@@ -987,6 +987,35 @@ only give the first operating points a start, were regenerated for the new
 detector while the fast_hot run was in progress. The slow_cold run and the
 first samples of the fast_hot run started from the earlier set.
 
+5.1 Start-up ramp on further seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 10 us ramp bench was run once on 40 further samples a corner, with seed
+2000 (samples 20000001 to 20000040), outside CI's seeds, at commit 148d986.
+Every sample simulated, and every figure meets its row, as the table below
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Corner
+     - Error 20 us after the ramp (%, at most 1)
+     - Peak above final (%, at most 5)
+     - Run
+   * - typ
+     - 4.81e-5 or less
+     - 0.151 to 0.537
+     - ``signoff sim signoff/vref.toml ramp10us --corner typ --samples 40 --seed 2000 -j 2 --out build/seed_r_typ``
+   * - slow_cold
+     - 0.0076 or less
+     - 0.012 to 0.243
+     - ``signoff sim signoff/vref.toml ramp10us --corner slow_cold --samples 40 --seed 2000 -j 2 --out build/seed_r_slow_cold``
+   * - fast_hot
+     - 4.65e-5 or less
+     - 0.519 to 0.773
+     - ``signoff sim signoff/vref.toml ramp10us --corner fast_hot --samples 40 --seed 2000 -j 2 --out build/seed_r_fast_hot``
+
 6 Open points
 -------------
 
