@@ -988,7 +988,7 @@ detector while the fast_hot run was in progress. The slow_cold run and the
 first samples of the fast_hot run started from the earlier set.
 
 5.1 Start-up ramp on further seeds
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The 10 us ramp bench was run once on 40 further samples a corner, with seed
 2000 (samples 20000001 to 20000040), outside CI's seeds, at commit 148d986.
