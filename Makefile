@@ -15,7 +15,7 @@ all: layout
 	$(SIM) vbe_fit --corner typ
 	$(SIM) function --corner typ
 	$(SIM) trim_tc --corner typ --samples 0
-	PYTHONPATH=. $(PYTHON) scripts/curve.py
+	PYTHONPATH=. $(PYTHON) scripts/plots.py --table build/signoff/vref.sim.trim_tc/spec/trim_tc/typ
 	$(SIM) supply --corner typ
 	$(SIM) loop --corner typ
 
@@ -30,7 +30,13 @@ pytest:
 kit-rules: layout
 	$(PYTHON) -m vref.kit_rules build/gds/vref_core.gds
 
+# The commit of the run is recorded first, for the footers of the plots
 signoff: layout
+	@mkdir -p build
+	@commit=$$(git rev-parse --short HEAD) && \
+	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi && \
+	echo $$commit > build/signoff_run.txt && \
+	echo "signoff run of commit $$commit"
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -55,9 +61,15 @@ layout:
 layout-plot: layout
 	$(PYTHON) layout/plot_core.py
 
-# Committed datasheet plot, from the trim_tc run of the main job
-plots: all layout-plot
-	PYTHONPATH=. $(PYTHON) scripts/curve.py --plot doc/vref_temperature.png
+# Datasheet plots, from the run folders of the last make signoff
+plots: layout-plot
+	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# Model sweeps over temperature and trim code at every corner, into doc/model_sweeps.rst
+.PHONY: sweeps
+
+sweeps: layout
+	PYTHONPATH=. $(PYTHON) scripts/sweeps.py --command "make sweeps"
 
 clean:
 	rm -rf build

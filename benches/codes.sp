@@ -74,6 +74,9 @@ let low_end_pct = 100 * (vref_code[0] / middle - 1)
 let high_end_pct = 100 * (vref_code[31] / middle - 1)
 let vref_code16_v = vref_code[16]
 if vecmin(closed) = 1
+  let trim_code = vector(32)
+  setscale trim_code
+  wrdata codes.txt vref_code
   echo "step_min_pct = $&step_min_pct"
   echo "step_max_pct = $&step_max_pct"
   echo "low_end_pct = $&low_end_pct"

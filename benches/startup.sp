@@ -49,7 +49,7 @@ sq3c   xdut.xloop.q3c   vdd holdbias 0 hold
 svcas  xdut.xloop.vcas  0   holdbias 0 hold
 shigh  vref             vdd holdhigh 0 hold
 
-.save v(vref)
+.save v(vref) v(supply)
 
 * -----------------------------------------------------------------------------
 * Cases and figures
@@ -67,6 +67,7 @@ let deviation = 100 * abs(v(vref) / settled_v - 1)
 meas tran settle_error_pct find deviation at=30u
 meas tran ramp10us_peak_pct max deviation from=190u to=200u
 set worst = "$&ramp10us_peak_pct"
+wrdata ramp10us.txt v(supply) v(vref)
 
 * 1 ms ramp. The step is limited to 0.2 us, because the loop takes over
 * abruptly near VDD = 1.8 V and longer steps stop with timestep too small.

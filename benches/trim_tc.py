@@ -7,15 +7,13 @@
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from vref import settled as settled_state
 from vref import spicerun, tc, trim
+from vref.macro import circuit, corner_nodesets, held_pins, highest_vce, load_sweep, sweep
 from vref.target import VR0_TYPICAL
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # Agreement between processes and analyses
 REPRODUCE_V = 1e-6
@@ -37,36 +35,6 @@ TIME_STEP   = 20e-9
 # too small in Q3.
 STEP_LIMIT  = 10e-9
 
-# Starting values of the two mid-code processes
-CORNER_NODESETS = {"slow_cold": "benches/nodeset_slow_cold.inc", "fast_hot": "benches/nodeset_fast_hot.inc"}
-
-# Temperature sweeps run from 25 C up and down. A sweep that steps into a
-# false solution (seen at the slow corner, with the op-amp inputs balanced and
-# VREF several percent off) shows as a jump, and fails the sample.
-SWEEP_START = 25.0
-JUMP_V      = 1e-3
-
-# The ec mirror of the curvature branch, one of its four output units
-MIRROR = "@n.xdut.xloop.xcurv.xmo1.nsg13_hv_nmos[vdss]"
-EC     = "v(xdut.xloop.xcurv.ec)"
-
-# Collector and emitter of Q1, Q2, Q3 and the Qc group
-VCE_PAIRS = (("xcore.q1c", "e"), ("xcore.q2c", "xcore.e2"), ("xcore.q3col", "xcore.e3"), ("xcurv.qc", "xcurv.ec"))
-VCE_NODES = " ".join(f"v(xdut.xloop.{collector}) v(xdut.xloop.{emitter})" for collector, emitter in VCE_PAIRS)
-
-CIRCUIT = """
-.include "{root}/spice/vref_top.spice"
-.include "{nodesets}"
-
-* Supply and pins through their source impedance
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 10
-{pins}
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
-cload vref 0 10p
-"""
-
-
 @dataclass
 class Settled:
     """Node voltages at the end of the code change, and VREF over the kept window."""
@@ -78,18 +46,6 @@ class Settled:
 # Decks
 # -----------------------------------------------------------------------------
 
-def circuit(pins, nodesets):
-    return CIRCUIT.format(root=ROOT, nodesets=nodesets, pins="\n".join(pins))
-
-
-def held_pins(code):
-    pins = []
-    for bit, level in enumerate(trim.bits(code)):
-        pins.append(f"vtrim{bit} pin{bit} 0 {{vdd*{level}}}")
-        pins.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
-    return pins
-
-
 def switched_pins(before, after):
     pins = []
     for bit, (old, new) in enumerate(zip(trim.bits(before), trim.bits(after))):
@@ -97,11 +53,6 @@ def switched_pins(before, after):
                     f"pwl(0 {{vdd*{old}}} {EDGE_AT:g} {{vdd*{old}}} {EDGE_AT + EDGE:g} {{vdd*{new}}})")
         pins.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
     return pins
-
-
-def corner_nodesets():
-    corner = spicerun.environment_value("SIGNOFF_CORNER")
-    return ROOT / CORNER_NODESETS.get(corner, "benches/nodeset.inc")
 
 
 # -----------------------------------------------------------------------------
@@ -145,26 +96,6 @@ write settled.raw
     # sample, so it is removed once read. settled.inc keeps the final state.
     raw.unlink()
     return text, settled
-
-
-def sweep(code, nodesets):
-    """Third process: the chosen code at 27 C from the settled state, then the sweeps."""
-    deck = circuit(held_pins(code), nodesets) + f"""
-.control
-save v(vref) {EC} {MIRROR} {VCE_NODES}
-option temp=27
-op
-let vref_trimmed = v(vref)
-let ec_headroom_27 = {EC} - {MIRROR}
-print vref_trimmed ec_headroom_27
-wrdata vce27.txt {VCE_NODES}
-dc temp {SWEEP_START:g} {tc.HIGH:g} {tc.STEP:g}
-wrdata hot.txt v(vref) {EC} {MIRROR} {VCE_NODES}
-dc temp {SWEEP_START:g} {tc.LOW:g} {-tc.STEP:g}
-wrdata cold.txt v(vref) {EC} {MIRROR} {VCE_NODES}
-.endc
-"""
-    return spicerun.run("trim_sweep", deck)
 
 
 # -----------------------------------------------------------------------------
@@ -220,27 +151,6 @@ def write_nodesets(code, settled):
 # Checks
 # -----------------------------------------------------------------------------
 
-def highest_vce(data, first):
-    """Highest collector-emitter voltage of the pairs, from wrdata columns (scale, value) on."""
-    values = data[:, first::2]
-    if values.shape[1] != 2 * len(VCE_PAIRS):
-        raise spicerun.SimulationError(f"the sweep holds {values.shape[1]} of {2 * len(VCE_PAIRS)} VCE nodes")
-    return float(np.max(values[:, 0::2] - values[:, 1::2]))
-
-
-def load_sweep(name):
-    """Temperature, VREF, ec headroom and highest VCE of a sweep, checked for jumps."""
-    data = np.loadtxt(spicerun.run_folder() / name, ndmin=2)
-    if data.shape[1] < 6 + 4 * len(VCE_PAIRS) or data.shape[0] < 3:
-        raise spicerun.SimulationError(f"{name} holds too few points or columns")
-    celsius, volts, headroom = data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
-    jump = np.max(np.abs(np.diff(volts, 2)))
-    if jump > JUMP_V:
-        raise spicerun.SimulationError(f"{name} jumps by {jump * 1e3:.2f} mV between {tc.STEP:g} C steps, "
-                                       "a false operating point")
-    return celsius, volts, headroom, highest_vce(data, 7)
-
-
 def check_reproduced(name, again, vref_mid):
     if abs(again - vref_mid) > REPRODUCE_V:
         raise spicerun.SimulationError(f"the {name} process gives {again:.9f} V at mid code, "
@@ -277,7 +187,7 @@ def main():
     check_reproduced("second", spicerun.value(text, "vref_mid_again"), vref_mid)
 
     text = sweep(chosen.code, write_nodesets(chosen.code, settled))
-    trimmed = spicerun.value(text, "vref_trimmed")
+    trimmed = spicerun.value(text, "vref_27c")
     check_settled(settled, trimmed)
     print(f"trimmed_error_pct = {(trimmed / VR0_TYPICAL - 1) * 100:.4f}")
 

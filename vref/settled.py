@@ -64,9 +64,13 @@ def node_name(vector):
     return re.sub(r"^v\((.*)\)$", r"\1", vector)
 
 
-def power_up(name, circuit):
-    """Settled voltage of every node after a power-up of CIRCUIT, whose supply waveform is SUPPLY_WAVE."""
-    ramp = f"pwl(0 0 {RAMP:g} {{vdd}})"
+def power_up(name, circuit, supply=None):
+    """Settled voltage of every node after a power-up of CIRCUIT, whose supply waveform is SUPPLY_WAVE.
+
+    The supply ramps to the corner's {vdd}, or to SUPPLY volts where given.
+    """
+    level = "{vdd}" if supply is None else f"{supply:.6g}"
+    ramp = f"pwl(0 0 {RAMP:g} {level})"
     deck = circuit.replace("SUPPLY_WAVE", ramp) + f"""
 .control
 tran {STEP:g} {STOP:g} {KEPT_FROM:g}
