@@ -71,5 +71,13 @@ plots: layout-plot
 sweeps: layout
 	PYTHONPATH=. $(PYTHON) scripts/sweeps.py --command "make sweeps"
 
+# Datasheet tables, from the run folders of the last make signoff
+.PHONY: datasheet-tables
+
+datasheet-tables:
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_table.py
+	PYTHONPATH=. $(PYTHON) scripts/model_terms.py build/signoff/vref/spec/model/typ \
+		--name "the model bench's typ run of the signoff run of commit $$(cat build/signoff_run.txt)"
+
 clean:
 	rm -rf build

@@ -56,7 +56,11 @@ stage covers say so.
        at 125 C.
      - serious
      - Model takes NF(T) and a leakage term.
-     - model_agreement; the model is stage 3 and stands on the pending list.
+     - model_agreement at every corner: the model of model/vref_model.sv,
+       with NF(T), the leakage of Q1 and Q2 and the base currents, is within
+       0.354 mV of the transistors (signoff run, commit 1be27ea). Without
+       NF(T) it misses by 10.2 mV at 125 C, without the leakage by 2.1 mV
+       (the datasheet's table of the model's terms).
    * - R5
      - Qc at half Q1's density leaves a standing offset of 18 mV.
      - serious
@@ -105,13 +109,17 @@ stage covers say so.
      - 0.09 mm2 budgeted.
      - The core is drawn in 204.0 by 285.4 um (58,220 um2, lvs of
        signoff run signoff/vref_core.toml). The op-amp's capacitors are
-       now 18 pF and 4 pF (about 15,000 um2), outside the drawn core.
+       now 18 pF and 4 pF (about 15,000 um2), outside the drawn core. The
+       datasheet estimates the macro at about 0.13 mm2 from the device areas
+       of the other blocks, over the 0.09 mm2 budgeted, mainly because of
+       those capacitors.
    * - R12
      - The core runs below the card's stated VBE range.
      - minor
      - No design change; the figures say that they extrapolate the card.
      - vbe_fit prints a note that VBE runs from about 0.35 to 0.77 V at
-       Q1's current, below the stated 0.65 to 0.96 V at the hot end.
+       Q1's current, below the stated 0.65 to 0.96 V at the hot end, and the
+       datasheet's section on the bandgap fit says so.
    * - R13
      - The untrimmed row read as a 3 sigma spread.
      - minor

@@ -194,6 +194,30 @@ less at every corner, and the ramps at 2.56 % or less (CI run of commit
 4b57c0e). The 1 us edge case
 stays open at fast_hot as the row overshoot_dip_fast_edge.
 
+A scratch run of the 2.0 V dip case at fast_hot (the overshoot bench's
+supply, commit 1be27ea, node voltages every 0.1 us) shows why. At 2.0 V the
+cascodes have no headroom, the loop does not regulate and VREF sags to
+0.92 V, while the limiter holds M6 off. On the return edge the tail passes
+0.6 V 0.1 us after the edge starts, at VDD = 2.15 V, and the limiter lets go.
+The core's collectors and VCAS lag the edge, so the op-amp still sees VREF
+low by 0.23 V at its inputs (g1 - c2) until VDD reaches about 2.9 V, 0.6 us
+into the edge, and M6 drives VREF from 0.91 V to 1.126 V meanwhile. Once the
+core has its headroom the loop pulls VREF back, with the ringing of its
+56 degrees of margin.
+
+Each fix of this case moves a figure that the design holds. A later release
+by the tail's level is not available, because the tail stands at 1.08 V in
+regulation at slow_cold and 3.0 V, against the release near 0.6 V seen
+here. A release delayed in time (attempt 4) also delays it on
+slow ramps, where VREF has been held low for longer, and the 1 ms ramp then
+overshoots (22.9 %). More capacitance from d1 to VDD (attempt 2) slows M6's
+gate enough to pass, but costs the main loop 14 degrees of margin at
+fast_hot, below the specification's 50. A release by the supply's level
+near 2.9 V would meet the case but would also leave VREF unregulated up to
+that level, against the 2.16 V that the regulation stretch row now shows,
+and it would need a supply reference that works below 2 V. The case stays
+open, with its best figure of 6.04 %.
+
 14 Slow start of some samples at slow_cold
 ------------------------------------------
 
@@ -206,3 +230,39 @@ from 2 by 11 um to 1 by 22 um, which moves the release to 0.86 V at -40 C,
 and all 40 samples then settle within 0.0043 % (ramp10us, slow_cold). The same bench stopped on
 those samples 2.3 us into the ramp with a time step too small in Q3, and on
 one more with a 50 ns step limit, so it runs with 20 ns.
+
+15 Low-frequency noise above its stretch bounds
+-----------------------------------------------
+
+The output noise density at 10 Hz is 1.29 uV/rtHz at typ and the rms noise
+from 0.1 to 10 Hz 9.98 uV (noise bench, typ), against stretch bounds of
+1 uV/rtHz and 5 uV. The bounds are missed at every corner. A breakdown of
+the noise power at 10 Hz (a scratch .noise run of the noise bench's circuit
+at typ) puts 62 % of it in the flicker noise of the
+op-amp's load mirror M3 and M4, whose gate area is 64 um2 each. A larger
+mirror lowers it with the square root of the area, at the cost of the
+first stage's pole. No change was made for a stretch row, and the rows are
+printed as missed.
+
+16 Model bench read an ec mirror ratio near 1.5
+-----------------------------------------------
+
+The first block run of the curvature branch's ec mirror held the branch's
+supply at 0 V to keep its other devices off, and read a mirror ratio of 1.4
+to 2.1 where the design has 4. With VDD at 0 V, the drain of the PMOS copy
+of Iconst (MP2) sat at the reference gate near 1 V, above its n-well, and
+the forward-biased junction took most of the injected reference current. The
+block run now holds the branch's supply at VDD with MP2's gate at VDD, so the
+copy is off, and reads 4.00 to 4.02 at the three corners (model bench).
+
+17 Model without the base currents and the leakage
+--------------------------------------------------
+
+A model of VG(0), m', the resistor ratios, NF(T) and the curvature term
+alone missed the transistors by 1.0 mV at typ with no base current, and by
+2.1 mV at 125 C with no collector-substrate leakage, against the limit of
+1 mV. The current gains of npn13G2 fall from about 1050 at -40 C to 410 at
+125 C at Q1's density, so the base currents into VB, taken through Ra,
+raise VREF by 0.24 mV at -40 C and by 0.95 mV at 125 C. Both terms are in the
+model, whose error is then 0.35 mV at most at the three corners; the
+datasheet's table of the model's terms gives each share.

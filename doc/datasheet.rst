@@ -1,0 +1,552 @@
+.. ============================================================================
+.. datasheet.rst  Datasheet of the vref bandgap reference macro
+.. ============================================================================
+
+vref: curvature-corrected bandgap reference, IHP SG13G2
+=======================================================
+
+1 Description
+-------------
+
+vref is a bandgap voltage reference hard macro for IHP SG13G2. It is the
+master reference of a 3.3 V optical-link transceiver, whose laser-driver
+bias DACs and loss-of-signal thresholds depend on its matching and drift.
+It runs from 3.0 to 3.6 V over -40 to 125 C, drives a 10 pF load, and is
+trimmed once at 27 C through five static pins. Its output is the zero-drift
+voltage VR0 of the kit's npn13G2, 1.06385 V at the typical corner.
+
+Every block is built from the kit's devices (npn13G2, sg13_hv_nmos,
+sg13_hv_pmos, rppd, rhigh and cap_cmim), and no ideal element appears in the
+macro. The core (Brokaw pair, ratio resistors, cascodes and the op-amp's
+input pair) is drawn from the kit's parameterised cells. A real-number
+SystemVerilog model serves the chip's own simulations.
+
+The figures of this datasheet come from the signoff run that `.ci/run`
+made on a clean clone of commit 1be27ea (section 5 names it again at each
+table). Each figure simulates the core extracted from its layout
+(capacitance only) with the other blocks as schematics and estimated wire
+loads between blocks, unless it is marked as a model or block-run figure.
+
+2 Design
+--------
+
+2.1 Block diagram
+~~~~~~~~~~~~~~~~~
+
+The macro contains the six blocks below.
+
+.. code-block:: text
+
+               VDD
+      ┌─────────┼────────────┬─────────────┬──────────────┬────────────┐
+    vref_bias  vref_startup  vref_trim     vref_core      vref_curv    vref_opamp
+    (Q3 PTAT,  (injects      (32-tap rppd  (Q1 64 x Nx=1, (Qc 64,      (two-stage,
+     VCAS,      while VREF    ladder,      Q2 128 x Nx=4, Iconst OTA,  current-
+     nbias)     is low)       switch       cascodes,      ec mirror,   buffer Cc,
+      │          │            tree) ─ g1 ─ input pair) ─  R3 to E)    limiter)
+      │          │                 │       │ d1 d2 ─────────────────────── ┘
+      │          │               TRIM4:0   │                 │          │
+      └──────────┴─────────────────────────┴──── VREF ───────┴──────────┘ ── 10 pF
+                                                 │
+                                                Ra ── VB ── Rb ── Rt ── VSS
+
+2.2 Principle
+~~~~~~~~~~~~~
+
+Q1 (64 units of Nx = 1) and Q2 (128 units of Nx = 4) share the base node VB
+and have an emitter area ratio of 8. Their collectors are held near VREF by
+hv NMOS cascodes, so no npn13G2 sees more than about 0.8 V from collector to
+emitter. The op-amp compares the load node of Q2 with one of 32 taps of Q1's
+load, so that the collector currents stand in the ratio p = I1/I2 = 2 at
+mid code. The difference of the base-emitter voltages
+
+    dVBE = NF VT ln(8 p)
+
+appears across R1, and R2 carries both emitter currents, so
+
+    VB = VBE1 + (R2/R1)(1 + p) dVBE
+    VREF = (1 + Ra/Rb) VB
+
+with Rb the whole string below VB. The PTAT term cancels the fall of VBE1
+to first order, and the gain 1 + Ra/Rb lifts VB0 to VR0.
+
+The curvature branch removes the bow of VBE1. Qc, 64 units at Q1's density,
+is biased by a temperature-independent current Iconst, mirrored from
+V(vt)/R4, where vt is a tap of the output divider. Iconst and I1 share the
+rppd temperature law and are equal at 27 C, so R3 from Qc's emitter ec to E
+carries VBE1 - VBEc = NF VT ln(T/T0) and adds
+
+    (R2/R3) NF VT ln(T/T0)
+
+to VB, which cancels the (m' - n) VT ln(T/T0) residue of VBE1. The
+collector-substrate leakage of Q2 remains, and raises VREF above 100 C, by
+about 2 mV at 125 C (the model's leakage term, section 10.3).
+
+2.3 Trim
+~~~~~~~~
+
+The five TRIM pins select the tap of the RL1 ladder through a tree of hv
+PMOS switches in the op-amp's input path, so the switches carry no current.
+The tap sets p, which enters VREF only through VT ln p, so the trim moves the
+PTAT term alone, and the code that puts VREF at VR0 at 27 C is also the code
+of least drift. The ladder is graded so that each code moves VREF by
+0.135 % of VREF at code 15.5, and the codes span -2.1 % to +2.1 %.
+
+3 Pins
+------
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - VREF
+     - output
+     - reference voltage, for a capacitive load of 10 pF and a load current
+       up to 1 uA
+   * - TRIM4 to TRIM0
+     - input
+     - trim code, static CMOS levels of VDD and VSS, TRIM4 the most
+       significant; code 16 (TRIM4 high) is the mid code, code 31 the
+       highest VREF
+
+4 Operating conditions
+----------------------
+
+The macro is specified and verified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Load capacitance on VREF
+     -
+     - 10
+     -
+     - pF
+   * - Load current drawn from VREF
+     - 0
+     -
+     - 1
+     - uA
+   * - Source impedance of the supply
+     -
+     - 10
+     -
+     - Ohm
+   * - Source impedance of each TRIM pin
+     -
+     - 1
+     -
+     - kOhm
+
+The verification corners are listed below. Passives and the npn follow the
+kit's worst-case (wcs) and best-case (bcs) sets at the corners named after
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, npn
+     - VDD (V)
+     - Temperature (C)
+   * - typ
+     - tt
+     - typical
+     - 3.3
+     - 27
+   * - slow_cold
+     - ss
+     - wcs
+     - 3.0
+     - -40
+   * - fast_hot
+     - ff
+     - bcs
+     - 3.6
+     - 125
+
+Rows that name samples run 40 fixed-seed mismatch samples at each corner.
+The temperature rows sweep -40 to 125 C at each corner's process and supply.
+
+5 Electrical characteristics
+----------------------------
+
+The tables give every row of the specification and of the project with its
+limit, its typical value, its worst value over the corners and samples, and
+where the worst lies. The typical value is that of the typ corner, or the
+median of its 40 samples, and is blank for a row that does not run at typ
+or that is a statistic over the samples. The status names where the figure comes from:
+"extracted core" for the whole macro on transistors with the core extracted,
+"block runs" for figures fitted to single blocks, and "model against
+extracted core" for the model's agreement. A stretch row is printed and
+gates nothing.
+
+.. include:: characteristics.rst
+
+The noise, line and load rows are the figures that a reference's datasheet
+carries, each from a bench of its own at every corner. The noise figures are
+from ngspice's .noise analysis on the held operating point of the whole
+macro, because ngspice's devices make no noise in a transient. The density
+at 10 Hz and the rms noise from 0.1 to 10 Hz miss their stretch bounds at
+every corner. About 62 % of the noise power at 10 Hz at typ is the flicker
+noise of the op-amp's load mirror (M3 and M4); the design was not changed
+for a stretch row.
+
+The overshoot after a dip to 2.0 V with a 1 us return edge misses its limit
+at fast_hot and is an open item (section 11).
+
+6 Typical characteristics
+-------------------------
+
+The figures below are drawn by `make plots` from the run folders of the CI
+run named in section 1.
+
+.. figure:: vref_temperature.png
+
+   VREF after trim against temperature at the three corners, median sample
+   and the range of the 40 samples.
+
+.. figure:: psrr.png
+
+   Supply rejection against frequency at mid code.
+
+.. figure:: startup.png
+
+   Start-up from a 10 us supply ramp at mid code.
+
+.. figure:: trim_codes.png
+
+   VREF against trim code at 27 C, typical corner.
+
+.. figure:: model.png
+
+   The SystemVerilog model against the transistors at mid code.
+
+7 Bandgap fit of npn13G2
+------------------------
+
+The bench vbe_fit sweeps one npn13G2 (Nx = 1) at Q1's PTAT current from -40
+to 125 C and fits equation (8) of "Expression for the Temperature Dependence
+of the Bandgap Voltage of Silicon", section 4, with the curved VG(T) of its
+section 3 (VG(0) = 1.17323 V, A = 0.049 V, B = 0.567, Tr = 300 K). The
+results at each corner are listed below (signoff run of commit 1be27ea).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - VG(0), free fit (V)
+     - 0.981284
+     - 0.981693
+     - 0.980964
+   * - m'
+     - 4.18938
+     - 4.15803
+     - 4.21369
+   * - n, from the collector current
+     - 0.99713
+     - 0.99495
+     - 0.99842
+   * - VR0 = VG(0) + (m' - n) VT0 (V)
+     - 1.063851
+     - 1.063505
+     - 1.064127
+   * - Residue of the free fit (mV)
+     - 0.070
+     - 0.068
+     - 0.071
+   * - m' with VG(0) held at 1.17323 V
+     - -2.970
+     - -2.986
+     - -2.958
+   * - Residue with VG(0) held (mV)
+     - 4.79
+     - 4.78
+     - 4.80
+   * - Linear error, VG(0) = 1.20595 V (mV)
+     - 5.618
+     - 5.609
+     - 5.625
+
+The fit with VG(0) free is the design and trim target. The card's SiGe base
+lowers the gap (EA = 1.056 eV, XIS = 2.30), which puts VR0 near 1.064 V
+rather than the textbook 1.2 V. The linear error is the largest gap between
+the linear VG(T) with VG(0) = 1.20595 V and the curved one. Note that Q1
+runs below the card's stated VBE range of 0.65 to 0.96 V at the hot end
+(VBE falls to about 0.47 V at 125 C), so these figures extrapolate the card.
+
+8 Production trim
+-----------------
+
+The part is trimmed once at 27 C:
+
+1. Power the part at 3.3 V with code 16 (TRIM4 high, TRIM3 to TRIM0 low).
+2. Measure VREF once it has settled.
+3. Compute the code with the trim calculator (``vref.trim.choose_code``)
+   against the typical VR0 of 1.06385 V, with a step of 0.135 %. The
+   calculator rounds to the nearest code and holds it to 0 to 31.
+4. Reject the part if the code is held at an end and the predicted residue
+   exceeds 0.3 %.
+5. Program the code into the TRIM pins' drivers.
+
+The residue after trim is at most half a step, 0.068 %, for an unclamped
+code. The bench trim_tc runs this procedure on every mismatch sample and
+then sweeps the trimmed part over temperature; the production trim document
+gives its checks.
+
+9 Layout and area
+-----------------
+
+The core is drawn by script from the kit's PCells. The npn array places Q1
+and Q2 in common centroid about the Q3 row, inside a ring of dummy npns and
+a substrate-tie ring. Each ratio resistor is a chain of equal rppd segments
+interdigitated with its partner, with dummy segments at the ends, and the
+op-amp's input pair is an ABBA quad. The core is clean in DRC and matches
+its schematic in LVS (signoff/vref_core.toml, signoff run of commit 1be27ea).
+
+.. figure:: vref_core_layout.png
+
+   The drawn core.
+
+The areas are listed below. The other blocks are not drawn yet, so their
+area is an estimate: the sum of their device areas (MOS with its diffusion,
+resistors and capacitors with their spacing, npn units at 6.7 by 7.1 um),
+multiplied by 1.8, the ratio of the drawn core's area to the same sum for
+the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Area (um2)
+     - Basis
+   * - vref_core, drawn (204.0 by 285.4 um)
+     - 58,220
+     - layout
+   * - vref_opamp (18 pF and 4 pF of cap_cmim)
+     - 30,400
+     - estimate
+   * - vref_curv (64 Qc units, R3, R4)
+     - 12,400
+     - estimate
+   * - vref_bias (rhigh trickle)
+     - 19,800
+     - estimate
+   * - vref_startup
+     - 7,700
+     - estimate
+   * - vref_trim
+     - 1,900
+     - estimate
+   * - Macro
+     - about 130,000 (0.13 mm2)
+     - estimate
+
+The estimate exceeds the plan's budget of 0.09 mm2, mainly because the
+op-amp's compensation grew to 22 pF of cap_cmim to hold the phase margin
+with the drawn core's wiring.
+
+10 Real-number model
+--------------------
+
+10.1 Equations
+~~~~~~~~~~~~~~
+
+model/vref_model.sv gives VREF against temperature, supply and trim code.
+It follows the circuit's equations, each term with its physical form:
+
+    x = T/T0,  VT = kT/q,  NF(T) = NF0 (1 + tnf (T - T0))
+    VBE1 = VG(0)(1 - x) + x VBE0 - (m' - n) VT ln x + NF VT ln(I1/I1ref)
+    dVBE = NF VT ln(8 I1/I2),   I1 = p (I2 + IL2) - IL1,   p = RL2/(RL1 + R(tap))
+    VB = VBE1 + (R2/R1)(1 + p') dVBE + R2 (p IL2 - IL1) + (R2/R3) NF VT ln(I1/Ic)
+    VREF = (1 + Ra/Rb) VB + Ra IB + S (VDD - 3.3 V)
+
+VBE1 follows equation (8) of the fit (section 7), with VG(0), m' and n
+fitted to a block run of Q1's unit at the bench's current I1ref, and a log
+term for the circuit's own current. p' carries the current gains. IL1 and
+IL2 are the collector-substrate leakages of Q1 and Q2, each of the form
+I0 x^XTI exp(EA/VT0 (1 - 1/x)). Ic is Qc's current, Iconst plus the current
+of R3, so the curvature term and VREF are solved together by iteration.
+IB is the sum of the base currents into VB, with current gains of the same
+thermal form. Each resistor follows R0 (1 + tc1 dT + tc2 dT^2), and p
+comes from the ladder's 31 segments. S is the measured line sensitivity.
+
+10.2 Parameters
+~~~~~~~~~~~~~~~
+
+The bench model fits every parameter at the corner from block runs that it
+makes itself through the corner's models and the extracted core: one Q1 unit
+and one Q2 unit at their PTAT densities (the VBE fit, NF(T) and the current
+gains), one unit of each size at VREF for the leakage, the core's resistor
+chains and the ladder's taps with their npn and cascodes held off, R3, R4
+and the ec mirror of the curvature branch, and two power-ups of the whole
+macro at 3.0 and 3.6 V for S. It writes them to vref_model.params in its run
+folder. No block run contains the loop that the comparison closes.
+
+10.3 Agreement
+~~~~~~~~~~~~~~
+
+The bench then runs the model in Icarus and the whole macro on transistors
+at mid code from -40 to 125 C in 5 C steps and at 27 C, at the corner's
+supply. The largest difference is the row model_agreement (section 5), and
+the errors at the ends of the range and at 27 C are listed below (signoff
+run of commit 1be27ea).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model minus transistors (mV)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - At -40 C
+     - -0.353
+     - -0.345
+     - -0.354
+   * - At 27 C
+     - -0.337
+     - -0.346
+     - -0.334
+   * - At 125 C
+     - 0.006
+     - 0.062
+     - -0.094
+   * - Largest, -40 to 125 C
+     - 0.353
+     - 0.347
+     - 0.354
+
+The fitted parameters that the bench prints are listed below for the same
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - typ
+     - slow_cold
+     - fast_hot
+   * - NF0
+     - 1.02328
+     - 1.02331
+     - 1.02326
+   * - tnf (1/K)
+     - 1.702e-4
+     - 1.702e-4
+     - 1.703e-4
+   * - ec mirror ratio
+     - 4.008
+     - 4.018
+     - 3.998
+   * - Leakage of Q2 at 125 C (nA)
+     - 29.15
+     - 29.15
+     - 29.15
+   * - Line sensitivity S (uV/V)
+     - -24.6
+     - -30.0
+     - 38.2
+
+Each term's share at typ is shown below.
+
+.. include:: model_terms.rst
+
+10.4 Instantiation
+~~~~~~~~~~~~~~~~~~
+
+The model has real ports and a five-bit code:
+
+.. code-block:: systemverilog
+
+   vref_model #(.PARAMETER_FILE("vref_model_typ.params")) u_vref (
+       .temperature(junction_celsius),   // real, C
+       .vdd        (vdd_volts),          // real, V
+       .trim       (vref_trim),          // logic [4:0]
+       .vref       (vref_volts)          // real, V
+   );
+
+The parameter file is one of a model bench run, and can also be named by
+the plusarg +vref_model_params=FILE. A missing file, a missing parameter or
+a garbled line stops the simulation with $fatal. A temperature outside -40
+to 125 C or a supply outside 3.0 to 3.6 V gives a warning, and the model
+goes on. An unknown trim code gives 0 V, with a warning after time 0.
+Icarus (iverilog -g2012) runs the model, its sweep testbench
+model/vref_model_sweep.sv and its self-checks model/vref_model_test.sv.
+
+`make sweeps` runs the model at every code over -40 to 125 C in 1 C steps at
+3.0, 3.3 and 3.6 V with each corner's parameters, and records the result in
+the model sweeps document.
+
+11 Open items
+-------------
+
+The items below stand in signoff/pending, which CI prints, so the verdict
+of signoff/vref.toml is SIGNOFF OPEN rather than SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Overshoot after a fast dip (overshoot_dip_fast_edge)
+     - After a dip to 2.0 V whose 1 us return edge rises at 1.6 V/us, VREF
+       peaks 6.04 % above its final value at fast_hot, against 5 %. It meets
+       the limit at typ (3.55 %) and slow_cold (4.20 %), and every ramp and
+       every dip at the 10 us ramp's slope peaks at 2.56 % or less. Four
+       attempts and the analysis of the case are recorded in the design
+       failures document, note 13: every fix tried moved another figure that
+       the design holds (the loop's phase margin or the overshoot of a 1 ms
+       ramp).
+
+The stretch rows below are printed as missed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Stretch row
+     - State
+   * - Temperature coefficient after trim at typical
+     - One sample of 40 at typ reaches 15.89 ppm/C against 15 ppm/C; every
+       sample meets the specification's 40 ppm/C.
+   * - Noise density at 10 Hz, rms noise from 0.1 to 10 Hz
+     - 1.29 uV/rtHz and 9.98 uV at typ against 1 uV/rtHz and 5 uV, mostly
+       the flicker noise of the op-amp's load mirror (design failures,
+       note 15).

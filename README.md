@@ -64,87 +64,54 @@ The macro's pins are listed below.
 
 ## 2 Results
 
-The tables below are spec/table.md of the `signoff run` on each
-configuration that `.ci/run` made on a clean clone of commit 4b57c0e with an
-empty HOME, at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss,
-3.0 V, -40 C, wcs passives and hbt; fast_hot: ff, 3.6 V, 125 C, bcs), with
-40 fixed-seed mismatch samples per corner where a row names samples. Every
-figure simulates the core extracted from its layout (capacitance only) and
-the other blocks from their schematics, with estimated wire loads between
-blocks. The sign-off writes "on the schematic" for such figures because the
-other blocks are not drawn. No figure is from the model, which is not
-written yet.
+The datasheet (`doc/datasheet.rst`) gives every row of the specification and
+of the project with its limit, typical and worst value, the pins, the
+operating conditions, the fit, the trim, the area and the model. Its
+figures, and those below, are from the `signoff run` on each configuration
+that `.ci/run` made on a clean clone of commit 1be27ea with an empty HOME,
+at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
+-40 C, wcs passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40
+fixed-seed mismatch samples per corner where a row names samples. Every
+figure simulates the core extracted from its layout (capacitance only) with
+the other blocks as schematics and estimated wire loads between blocks; the
+sign-off writes "on the schematic" for such figures because the other
+blocks are not drawn. The model's agreement compares the SystemVerilog
+model with those transistors.
 
-The rows of the specification are listed first.
+The rows of the specification are summarised below.
 
-| Row | Limit | Worst | Unit | Where | Status | Figure from |
-|---|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | at least -1.5, at most 1.5 | 0.16412 | % | typ | met | extracted core |
-| VREF at mid code against VR0, every corner | at least -1.5, at most 1.5 | 0.5694 | % | slow_cold | met | extracted core |
-| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 16.217 | ppm/C | slow_cold sample 30 | met | extracted core |
-| VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0719 | % | slow_cold sample 9 | met | extracted core |
-| VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.0028539 |  | fast_hot, sigma/mean of 40 samples | met | extracted core |
-| Temperature coefficient after trim at typical, stretch | at most 15 | 15.891 | ppm/C | typ sample 30 | missed (stretch) | extracted core |
-| PSRR at 1 kHz | at least 45 | 77.285 | dB | fast_hot | met | extracted core |
-| Supply current | at most 80 | 57.16 | uA | typ | met | extracted core |
-| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.00011087 | % | slow_cold | met | extracted core |
-| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 4.4603e-05 | % | slow_cold | met | extracted core |
-| Loop phase margin with a 10 pF load | at least 50 | 56.48 | deg | fast_hot | met | extracted core |
-| Phase margin of the curvature branch's current loop | at least 50 | 82.981 | deg | fast_hot | met | extracted core |
-| Model against transistors, VREF at mid code from -40 to 125 C | at most 1 |  | mV |  | not measured | model, not written |
-| Effective temperature exponent of the saturation current, m' | no limit | 4.1894 |  | typ | measured (stretch) | extracted core |
-| Temperature exponent of the collector current, n | no limit | 0.99713 |  | typ | measured (stretch) | extracted core |
-| Zero-drift target VR0 = VG(0) + (m' - n) VT0 | no limit | 1.0639 | V | typ | measured (stretch) | extracted core |
-| Largest error of the linear VG(T) with VG(0) = 1.20595 V | no limit | 5.6178 | mV | typ | measured (stretch) | extracted core |
-| VREF at mid code against VR0, core extracted, every corner (signoff/vref_core.toml) | at least -1.5, at most 1.5 | 0.5694 | % | slow_cold | met | extracted core |
+| Row | Limit | Typical | Worst | Unit | Worst at | Status | Figure from |
+|---|---|---|---|---|---|---|---|
+| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.164 | 0.164 | % | typ | met | extracted core |
+| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.164 | 0.569 | % | slow_cold | met | extracted core |
+| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.76 | 16.22 | ppm/C | slow_cold sample 30 | met | extracted core |
+| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | -0.005 | 0.072 | % | slow_cold sample 9 | met | extracted core |
+| VREF before trim, sigma over mean | at most 0.005 | | 0.00285 | | fast_hot | met | extracted core |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 8.76 | 15.89 | ppm/C | typ sample 30 | missed (stretch) | extracted core |
+| PSRR at 1 kHz | at least 45 | 82.7 | 77.3 | dB | fast_hot | met | extracted core |
+| Supply current | at most 80 | 57.2 | 57.2 | uA | typ | met | extracted core |
+| VREF error 20 us after a 10 us ramp | at most 1 | 4.8e-6 | 1.1e-4 | % | slow_cold | met | extracted core |
+| Worst final error over the start-up cases | at most 1 | 5.7e-6 | 4.5e-5 | % | slow_cold | met | extracted core |
+| Loop phase margin, 10 pF | at least 50 | 68.9 | 56.5 | deg | fast_hot | met | extracted core |
+| Curvature loop phase margin | at least 50 | 84.0 | 83.0 | deg | fast_hot | met | extracted core |
+| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.353 | 0.354 | mV | fast_hot | met | model against extracted core |
+| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.164 | 0.569 | % | slow_cold | met | extracted core |
 
-The project adds rows of its own, from the same run.
+Of the project's own rows, one is missed: after a dip to 2.0 V with a 1 us
+return edge, VREF peaks 6.04 % above final at fast_hot, against 5 %
+(overshoot_dip_fast_edge). It stands in `signoff/pending` with four recorded
+attempts and the analysis of the case (design failures, note 13). The
+stretch rows of noise at 10 Hz and from 0.1 to 10 Hz miss their bounds
+(1.29 uV/rtHz and 9.98 uV at typ), and one sample of 40 misses the 15 ppm/C
+stretch goal at typ; stretch rows gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Status | Figure from |
-|---|---|---|---|---|---|---|
-| Committed trim target against the fit of the typical corner | at least -0.1, at most 0.1 | -0.0012 | mV | typ | met | extracted core |
-| Smallest VREF step between adjacent trim codes, 27 C | at least 0.1 | 0.13273 | % | typ | met | extracted core |
-| Largest VREF step between adjacent trim codes, 27 C | at most 0.16 | 0.13842 | % | typ | met | extracted core |
-| VREF at code 0 against VREF at code 15.5 | at most -2 | -2.0995 | % | typ | met | extracted core |
-| VREF at code 31 against VREF at code 15.5 | at least 2 | 2.0993 | % | typ | met | extracted core |
-| Worst final VREF error with 4 sigma of op-amp offset, held low and 1 ms ramp | at most 1 | 3.9731e-05 | % | slow_cold | met | extracted core |
-| Lowest final VREF with 4 sigma of op-amp offset, either sign | at least 1 | 1.0667 | V | slow_cold | met | extracted core |
-| Least drain headroom of the ec mirror over -40 to 125 C after trim | at least 0.1 | 0.1492 | V | slow_cold sample 30 | met | extracted core |
-| VREF peak above its final value over a 10 us supply ramp | at most 5 | 0.55796 | % | fast_hot | met | extracted core |
-| VREF peak above its final value over a 100 us supply ramp | at most 5 | 2.5602 | % | fast_hot | met | extracted core |
-| VREF peak above its final value over a 1 ms supply ramp | at most 5 | 2.4314 | % | typ | met | extracted core |
-| VREF peak above final after dips to 1.5 V and 2.0 V, edges at the 10 us ramp's slope | at most 5 | 2.3356 | % | slow_cold | met | extracted core |
-| VREF peak above final after dips to 1.5 V and 2.0 V with 1 us edges | at most 5 | 6.0406 | % | fast_hot | missed | extracted core |
-| Lowest VDD with VREF within 1 % of final on a 1 ms ramp | at most 3 | 2.16 | V | slow_cold | met (stretch) | extracted core |
-| Highest VCE of Q1, Q2, Q3 and the Qc group over the ramps and dips | at most 1.2 | 0.77962 | V | slow_cold | met | extracted core |
-| Highest VCE of Q1, Q2, Q3 and the Qc group over -40 to 125 C after trim | at most 1.2 | 0.7881 | V | fast_hot sample 27 | met | extracted core |
-| VREF error 20 us after a 10 us supply ramp, mismatch samples | at most 1 | 0.0042946 | % | slow_cold sample 15 | met | extracted core |
-| VREF peak above its final value over a 10 us supply ramp, mismatch samples | at most 5 | 0.82911 | % | fast_hot sample 6 | met | extracted core |
-| Supply rejection at 10 kHz | at least 30 | 61.757 | dB | slow_cold | met (stretch) | extracted core |
-| Supply rejection at 100 kHz | at least 20 | 39.855 | dB | slow_cold | met (stretch) | extracted core |
-| Supply rejection at 1 MHz | at least 0 | 8.637 | dB | slow_cold | met (stretch) | extracted core |
-
-The tc_trimmed_typical_stretch row is a stretch goal and gates nothing. One
-sample of 40 at typ (sample 30) reached 15.89 ppm/C against the stretch
-bound of 15 ppm/C, while every sample meets the specification's 40 ppm/C.
-The row overshoot_dip_fast_edge is the project's own case of a dip whose
-1 us return edge is over four times steeper than the 10 us ramp. It misses
-at fast_hot (6.04 %) and stands in `signoff/pending` with the four attempts
-of the design failures note 13.
-
-The trimmed curve at the typical corner is shown below (`make plots`, from
-the trim_tc run of `make` at commit e0523e6; nominal sample, code 15, core
-extracted). It is 1.60 mV peak to peak, and the rise above 100 C is the
-collector-substrate leakage of Q2.
-
-![VREF after trim against temperature](doc/vref_temperature.png)
-
-The verdict of the run on signoff/vref.toml is SIGNOFF OPEN, and that on
-signoff/vref_core.toml is SIGNOFF PASS (DRC, LVS, extraction, its row and
-both of its faults). Only a last line of SIGNOFF PASS is signed off. The
-open items stand in `signoff/pending`, which CI prints: the overshoot after
-a fast dip at fast_hot, the model and its agreement row, the long sweeps,
-the model's fault and the datasheet.
+The verdict of the run on signoff/vref.toml is SIGNOFF OPEN, because the
+row above is open, and that on signoff/vref_core.toml is SIGNOFF PASS (DRC,
+LVS, extraction, its row and both of its faults). Only a last line of
+SIGNOFF PASS is signed off. Both circuit faults of signoff/vref.toml are
+caught: the load mirror's diode on the wrong side (vref_mid_code_typical)
+and the ec mirror drawn 1:3, which moves the model bench's mirror ratio to
+3.0 and its curvature mismatch to 29.8 % (curvature_current_match).
 
 ## 3 Drawn core
 
@@ -182,13 +149,24 @@ measured for LU.b; there is no TopMetal2 and no metal line wider than 10 um,
 so those rules have nothing to judge. Its tests build small layouts with a
 known answer.
 
-## 4 Use
+## 4 Model
+
+`model/vref_model.sv` is a real-number SystemVerilog model of VREF against
+temperature (C), supply (V) and the five-bit trim code, for the chip's own
+simulations. The bench `model` fits its parameters to block runs at each
+corner, writes them to `vref_model.params` in its run folder, and compares
+the model in Icarus with the whole macro on transistors. Datasheet section
+10 gives its equations, parameters and instantiation, and `make sweeps`
+runs it over every code, -40 to 125 C and three supplies into
+`doc/model_sweeps.rst`.
+
+## 5 Use
 
 The sign-off command `signoff` is a tool that the project needs. It
 supplies the kit's corner models, runs every bench at every locked corner and
 judges the rows. Besides it, the project needs ngspice 45 with the kit's OSDI
-models, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the packages of
-`requirements.txt`.
+models, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of
+`requirements.txt`, and Icarus Verilog (iverilog -g2012) for the model.
 
 The make targets are listed below.
 
@@ -198,16 +176,19 @@ The make targets are listed below.
 | `make layout` | draws the core from the kit's PCells into `build/gds/vref_core.gds` (`layout/vref_core.py`) |
 | `make kit-rules` | the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core |
 | `make test` | the pytest tests of the Python package, the kit-rule measurement, then `signoff run` on each configuration in `signoff/` |
-| `make plots` | rewrites `doc/vref_temperature.png` from the main job's trim_tc run and `doc/vref_core_layout.png` from the GDS |
+| `make plots` | redraws the datasheet's plots in `doc/` from the run folders of the last `make signoff` (`scripts/plots.py`), and the layout picture from the GDS |
+| `make datasheet-tables` | rewrites `doc/characteristics.rst` and `doc/model_terms.rst` from the same run folders |
+| `make sweeps` | runs the model bench at each corner, then the model over every code, -40 to 125 C in 1 C steps and 3.0, 3.3 and 3.6 V, into `doc/model_sweeps.rst` (about 2 min, not in CI) |
 | `make nodeset` | rewrites the generated nodesets in `benches/` |
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean
-clone of commit 4b57c0e with an empty HOME, the whole CI run took 802 s
-(13 min 22 s) on 8 cores, of which `make test` took 801 s and the
-specification check of signoff/vref.toml 765 s.
+`.ci/run` installs Icarus Verilog when it is missing and the Python
+packages, and calls `make test`. On a clean clone of commit 1be27ea with an
+empty HOME, the whole CI run took 951 s (15 min 51 s) on 8 cores, of which
+the specification check of signoff/vref.toml took 890 s and its fault check
+38 s.
 
-## 5 Files
+## 6 Files
 
 The repository is laid out as follows.
 
@@ -217,7 +198,9 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks and the Python command benches, generated nodesets |
 | `layout/` | the core's layout script and its plot |
 | `benches/blocks/` | block testbenches, run by `scripts/run_deck.py` |
-| `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches and the kit-rule measurement |
+| `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches, the model's fits and runs, the noise and regulation measurements and the kit-rule measurement |
+| `model/` | the real-number SystemVerilog model, its sweep testbench and its self-checking testbench |
+| `scripts/` | the plot, table, model-term and sweep generators of the documents |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the production trim, the design review, the crossing runs and the design failures |
+| `doc/` | the datasheet and its generated tables, the production trim, the model sweeps, the design review, the crossing runs and the design failures |
