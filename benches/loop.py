@@ -11,17 +11,13 @@ checked).
 """
 
 import sys
-from pathlib import Path
 
-from vref import settled, spicerun
-
-ROOT = Path(__file__).resolve().parent.parent
+from vref import macro, settled, spicerun
 
 # Macro with Tian probes at both breaks. Each voltage probe is 0 V at DC, so
 # both loops stay closed at the operating point. The driving side of each
-# break (amp_out, ota_out) takes the current. SUPPLY_WAVE is the power-up ramp.
-CIRCUIT = """
-.include "{root}/spice/vref_top.spice"
+# break (amp_out, ota_out) takes the current.
+PROBES = """
 .subckt loopdut vdd vss vref t0 t1 t2 t3 t4
 xloop  vdd vss amp_out vref ota_out fgate t0 t1 t2 t3 t4 vref_loop
 vmain  vref    amp_out dc 0 ac 0
@@ -29,23 +25,12 @@ imain  vss     amp_out dc 0 ac 0
 vcurv  fgate   ota_out dc 0 ac 0
 icurv  vss     ota_out dc 0 ac 0
 .ends loopdut
-
-vsupply supply 0     dc {{vdd}} SUPPLY_WAVE
-rsupply supply vdd   10
-vhigh   high   0     dc {{vdd}} SUPPLY_WAVE
-rtrim4  high   trim4 1k
-rtrim3  0      trim3 1k
-rtrim2  0      trim2 1k
-rtrim1  0      trim1 1k
-rtrim0  0      trim0 1k
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 loopdut
-cload vref 0 10p
 """
 
 # Nodes that a voltage source of the bench sets: the supply, the high pin
 # level and the driving side of each probe, which its 0 V source ties to the
 # held node on the other side
-DRIVEN = {"supply", "high", "xdut.amp_out", "xdut.ota_out"}
+DRIVEN = macro.POWERED_DRIVEN | {"xdut.amp_out", "xdut.ota_out"}
 
 def loop_gain(title, probe, drive, held, plot, gain, prefix):
     """Tian's loop gain at one break, from plots acPLOT (voltage) and acPLOT+1 (current)."""
@@ -87,8 +72,8 @@ FIGURES = ("loop_gain_1k_db", "ugf_hz", "ugf_phase_deg", "ugf_last_hz", "ugf_las
 
 
 def main():
-    circuit = CIRCUIT.format(root=ROOT)
-    text, worst = settled.held_run("loop", circuit, circuit.replace("SUPPLY_WAVE", ""), DRIVEN,
+    circuit = macro.powered(dut="loopdut") + PROBES
+    text, worst = settled.held_run("loop", circuit, macro.powered("", dut="loopdut") + PROBES, DRIVEN,
                                    "set noaskquit\n" + ANALYSES)
     print(f"pin_current_max_na = {worst * 1e9:.4f}")
     for name in FIGURES:

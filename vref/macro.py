@@ -54,7 +54,7 @@ rtrim3  0      trim3 1k
 rtrim2  0      trim2 1k
 rtrim1  0      trim1 1k
 rtrim0  0      trim0 1k
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 {dut}
 cload vref 0 10p
 """
 
@@ -66,9 +66,9 @@ POWERED_DRIVEN = {"supply", "high"}
 # Decks
 # -----------------------------------------------------------------------------
 
-def powered(wave="SUPPLY_WAVE", stimulus=""):
-    """POWERED with its supply waveform and small-signal source filled in."""
-    return POWERED.format(root=ROOT).replace("SUPPLY_WAVE", wave).replace("AC_STIMULUS", stimulus)
+def powered(wave="SUPPLY_WAVE", stimulus="", dut="vref_top"):
+    """POWERED with its supply waveform, small-signal source and macro subcircuit filled in."""
+    return POWERED.format(root=ROOT, dut=dut).replace("SUPPLY_WAVE", wave).replace("AC_STIMULUS", stimulus)
 
 
 def circuit(pins, nodesets):
