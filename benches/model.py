@@ -165,9 +165,8 @@ def parameters(celsius, block):
         found[f"{name}_i0"], found[f"{name}_xti"], found[f"{name}_ea"] = values
 
     # Resistors of the core and the curvature branch
-    r1 = PROBE_V / block["core_e2"]
     resistors = {
-        "r1": r1,
+        "r1": PROBE_V / block["core_e2"],
         "r2": PROBE_V / (-block["core_e"] - block["core_e2"]),
         "ra": PROBE_V / -block["core_vref"],
         "rb": PROBE_V / (-block["core_vref"] - block["core_vb"]),
