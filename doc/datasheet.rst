@@ -217,9 +217,9 @@ carries, each from a bench of its own at every corner. The noise figures are
 from ngspice's .noise analysis on the held operating point of the whole
 macro, because ngspice's devices make no noise in a transient. The density
 at 10 Hz and the rms noise from 0.1 to 10 Hz miss their stretch bounds at
-every corner. About 62 % of the noise power at 10 Hz at typ is the flicker
-noise of the op-amp's load mirror (M3 and M4); the design was not changed
-for a stretch row.
+every corner. In a scratch .noise run at typ, 62 % of the noise power at
+10 Hz was the flicker noise of the op-amp's load mirror (M3 and M4). The
+design was not changed for a stretch row.
 
 The overshoot after a dip to 2.0 V with a 1 us return edge misses its limit
 at fast_hot and is an open item (section 11).

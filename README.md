@@ -186,7 +186,9 @@ The make targets are listed below.
 packages, and calls `make test`. On a clean clone of commit 1be27ea with an
 empty HOME, the whole CI run took 951 s (15 min 51 s) on 8 cores, of which
 the specification check of signoff/vref.toml took 890 s and its fault check
-38 s.
+38 s. The run on a clean clone of commit bbcaa14, after the documents and a
+refactor of the loop bench, took 860 s and gave the same figures in every
+row of both configurations (spec/values.csv compared line by line).
 
 ## 6 Files
 
