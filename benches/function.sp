@@ -25,7 +25,10 @@ rtrim0 0 trim0 1k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
 cload vref 0 10p
 
-.tran 0.1u 150u
+* The step is held to 20 ns. With ngspice's own step, the op-amp with its
+* load mirror's diode on d1 stopped 17 us into the ramp with a time step too
+* small in Q3 (typ), and gave no figure.
+.tran 0.1u 150u 0 20n
 .meas tran vref_v avg v(vref) from=130u to=150u
 .meas tran vref_error_pct param='(vref_v/vr0 - 1)*100'
 .end

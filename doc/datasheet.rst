@@ -70,6 +70,15 @@ appears across R1, and R2 carries both emitter currents, so
 with Rb the whole string below VB. The PTAT term cancels the fall of VBE1
 to first order, and the gain 1 + Ra/Rb lifts VB0 to VR0.
 
+The op-amp is a two-stage amplifier whose compensation capacitor returns
+to the first stage through a common gate held from ground, so the supply
+does not couple into VREF through it. A headroom limiter holds the second
+stage off while the core lacks headroom at low VDD, and a current limit in
+the second stage's source keeps it from driving VREF up while the core's
+error lags a fast supply edge. The start-up circuit injects current into
+VREF until VREF passes 0.86 to 0.90 V, and then draws under 0.7 uA through
+its rhigh pull-up.
+
 The curvature branch removes the bow of VBE1. Qc, 64 units at Q1's density,
 is biased by a temperature-independent current Iconst, mirrored from
 V(vt)/R4, where vt is a tap of the output divider. Iconst and I1 share the

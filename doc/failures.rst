@@ -164,7 +164,8 @@ With the limiter's sense at 20/1, a supply that dipped to 1.5 V and came
 back within 1 us lifted VREF 6.92 % above final at slow_cold and 5.30 % at
 fast_hot (overshoot bench). The sense let the limiter go as soon as the tail
 passed about 0.78 V, while VDD was still rising and before the core had its
-headroom back, so M6 drove VREF up. Four attempts were made.
+headroom back, so M6 drove VREF up. The designs tried are listed below, and
+the last is built.
 
 .. list-table::
    :header-rows: 1
@@ -188,35 +189,34 @@ headroom back, so M6 drove VREF up. Four attempts were made.
        then peaked 22.9 % above final at typ and a 100 us ramp 5.5 % at
        fast_hot (scratch runs of the overshoot bench's cases), so it was not
        kept.
+   * - A current limit on M6, 32 by 8 um (12 uA at 27 C), on top of sense 2/1
+     - 2.0 V dip with 1 us edges 3.70 % at fast_hot, but the loop's phase
+       margin fell to 49.1 degrees there and 54.9 at typ (loop bench), so it
+       was widened.
+   * - A current limit on M6, 64 by 8 um (24 uA at 27 C), now built
+     - 2.0 V dip with 1 us edges 3.25 % (fast_hot), 1.16 % (typ) and 0.57 %
+       (slow_cold); phase margin 62.2, 70.4 and 75.8 degrees (scratch runs of
+       the overshoot and loop benches at commit 4a09603 with the change).
 
-The dips whose edges follow the slope of the 10 us ramp peak at 2.34 % or
-less at every corner, and the ramps at 2.56 % or less (CI run of commit
-4b57c0e). The 1 us edge case
-stays open at fast_hot as the row overshoot_dip_fast_edge.
+A scratch run of the 2.0 V dip case at fast_hot before the current limit
+(the overshoot bench's supply, commit 1be27ea, node voltages every 0.1 us)
+shows the cause. At 2.0 V the cascodes have no headroom, the loop does not
+regulate and VREF sags to 0.92 V, while the limiter holds M6 off. On the
+return edge the tail passes 0.6 V 0.1 us after the edge starts, at VDD =
+2.15 V, and the limiter lets go. The core's collectors and VCAS lag the
+edge, so the op-amp still sees VREF low by 0.23 V at its inputs (g1 - c2)
+until VDD reaches about 2.9 V, 0.6 us into the edge, and M6 drove VREF from
+0.91 V to 1.126 V meanwhile.
 
-A scratch run of the 2.0 V dip case at fast_hot (the overshoot bench's
-supply, commit 1be27ea, node voltages every 0.1 us) shows why. At 2.0 V the
-cascodes have no headroom, the loop does not regulate and VREF sags to
-0.92 V, while the limiter holds M6 off. On the return edge the tail passes
-0.6 V 0.1 us after the edge starts, at VDD = 2.15 V, and the limiter lets go.
-The core's collectors and VCAS lag the edge, so the op-amp still sees VREF
-low by 0.23 V at its inputs (g1 - c2) until VDD reaches about 2.9 V, 0.6 us
-into the edge, and M6 drives VREF from 0.91 V to 1.126 V meanwhile. Once the
-core has its headroom the loop pulls VREF back, with the ringing of its
-56 degrees of margin.
-
-Each fix of this case moves a figure that the design holds. A later release
-by the tail's level is not available, because the tail stands at 1.08 V in
-regulation at slow_cold and 3.0 V, against the release near 0.6 V seen
-here. A release delayed in time (attempt 4) also delays it on
-slow ramps, where VREF has been held low for longer, and the 1 ms ramp then
-overshoots (22.9 %). More capacitance from d1 to VDD (attempt 2) slows M6's
-gate enough to pass, but costs the main loop 14 degrees of margin at
-fast_hot, below the specification's 50. A release by the supply's level
-near 2.9 V would meet the case but would also leave VREF unregulated up to
-that level, against the 2.16 V that the regulation stretch row now shows,
-and it would need a supply reference that works below 2 V. The case stays
-open, with its best figure of 6.04 %.
+A later release of the limiter cannot cure this without a cost. The tail
+stands at 1.08 V in regulation at slow_cold and 3.0 V, so its level leaves
+no room above the 0.6 V release, and a release delayed in time (the 1 pF to the hold node)
+is delayed on slow ramps too, where the 1 ms ramp then overshoots. The
+current limit acts instead on how fast M6 can charge VREF while the error
+is false: a PMOS in M6's source, biased from the bias block's mirror gate,
+passes M6's standing 4 to 5 uA in triode and saturates near 24 uA. The
+first size (12 uA) degenerated M6 enough to cost 7 degrees of margin at
+fast_hot; at 24 uA the margin rose instead.
 
 14 Slow start of some samples at slow_cold
 ------------------------------------------

@@ -22,7 +22,9 @@ and the curvature branch adds (R2/R3) VT ln(T/T0) to VB. The op-amp's
 Miller capacitor returns to its first stage through a common gate held from
 ground, so the supply does not couple into VREF through it, and a headroom
 limiter turns the second stage off while the core lacks headroom at low VDD,
-which keeps VREF from overshooting during power-up.
+which keeps VREF from overshooting during power-up. A current limit in the
+second stage's source keeps it from driving VREF up while the core's error
+lags a fast supply edge.
 
 ```
             VDD
@@ -45,7 +47,7 @@ The blocks are one file each under `spice/`, with their ports as follows.
 |---|---|---|
 | vref_core | Q1, Q2, Q3 (generated array), cascodes, R1, R2, R5, RL1, RL2, Ra, Rb and Rt as chains of unit rppd segments, op-amp input pair; drawn | vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c |
 | vref_pair | op-amp input pair, instanced in the core | g1 g2 tail d1 d2 vss |
-| vref_opamp | tail, load mirror, second stage, current-buffer compensation (18 pF and 4 pF), headroom limiter | vdd vss tail d1 d2 out nbias q3c |
+| vref_opamp | tail, load mirror, second stage with its current limit, current-buffer compensation (18 pF and 4 pF), headroom limiter | vdd vss tail d1 d2 out nbias q3c |
 | vref_trim | graded 31-segment ladder, 5-level switch tree, bit buffers | vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 |
 | vref_curv | Qc, R3, R4, Iconst OTA and follower, ec mirror | vdd vss vref vb e vcas vt nbias ota_out fgate |
 | vref_bias | mirror of Q3's PTAT current, nbias, rhigh trickle, VCAS replica | vdd vss vref vcas q3c nbias |
