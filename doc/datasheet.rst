@@ -22,7 +22,7 @@ input pair) is drawn from the kit's parameterised cells. A real-number
 SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit 1be27ea (section 5 names it again at each
+made on a clean clone of commit ed439f9 (section 5 names it again at each
 table). Each figure simulates the core extracted from its layout
 (capacitance only) with the other blocks as schematics and estimated wire
 loads between blocks, unless it is marked as a model or block-run figure.
@@ -230,9 +230,6 @@ every corner. In a scratch .noise run at typ, 62 % of the noise power at
 10 Hz was the flicker noise of the op-amp's load mirror (M3 and M4). The
 design was not changed for a stretch row.
 
-The overshoot after a dip to 2.0 V with a 1 us return edge misses its limit
-at fast_hot and is an open item (section 11).
-
 6 Typical characteristics
 -------------------------
 
@@ -267,7 +264,7 @@ The bench vbe_fit sweeps one npn13G2 (Nx = 1) at Q1's PTAT current from -40
 to 125 C and fits equation (8) of "Expression for the Temperature Dependence
 of the Bandgap Voltage of Silicon", section 4, with the curved VG(T) of its
 section 3 (VG(0) = 1.17323 V, A = 0.049 V, B = 0.567, Tr = 300 K). The
-results at each corner are listed below (signoff run of commit 1be27ea).
+results at each corner are listed below (signoff run of commit ed439f9).
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +341,7 @@ and Q2 in common centroid about the Q3 row, inside a ring of dummy npns and
 a substrate-tie ring. Each ratio resistor is a chain of equal rppd segments
 interdigitated with its partner, with dummy segments at the ends, and the
 op-amp's input pair is an ABBA quad. The core is clean in DRC and matches
-its schematic in LVS (signoff/vref_core.toml, signoff run of commit 1be27ea).
+its schematic in LVS (signoff/vref_core.toml, signoff run of commit ed439f9).
 
 .. figure:: vref_core_layout.png
 
@@ -433,7 +430,7 @@ The bench then runs the model in Icarus and the whole macro on transistors
 at mid code from -40 to 125 C in 5 C steps and at 27 C, at the corner's
 supply. The largest difference is the row model_agreement (section 5), and
 the errors at the ends of the range and at 27 C are listed below (signoff
-run of commit 1be27ea).
+run of commit ed439f9).
 
 .. list-table::
    :header-rows: 1
@@ -444,21 +441,21 @@ run of commit 1be27ea).
      - slow_cold
      - fast_hot
    * - At -40 C
-     - -0.353
-     - -0.345
-     - -0.354
+     - -0.282
+     - -0.276
+     - -0.284
    * - At 27 C
-     - -0.337
-     - -0.346
-     - -0.334
+     - -0.264
+     - -0.276
+     - -0.257
    * - At 125 C
-     - 0.006
-     - 0.062
-     - -0.094
+     - 0.106
+     - 0.152
+     - 0.027
    * - Largest, -40 to 125 C
-     - 0.353
-     - 0.347
-     - 0.354
+     - 0.282
+     - 0.277
+     - 0.284
 
 The fitted parameters that the bench prints are listed below for the same
 run.
@@ -488,9 +485,9 @@ run.
      - 29.15
      - 29.15
    * - Line sensitivity S (uV/V)
-     - -24.6
-     - -30.0
-     - 38.2
+     - -30.2
+     - -29.8
+     - 15.1
 
 Each term's share at typ is shown below.
 
@@ -525,26 +522,10 @@ the model sweeps document.
 11 Open items
 -------------
 
-The items below stand in signoff/pending, which CI prints, so the verdict
-of signoff/vref.toml is SIGNOFF OPEN rather than SIGNOFF PASS.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Item
-     - State
-   * - Overshoot after a fast dip (overshoot_dip_fast_edge)
-     - After a dip to 2.0 V whose 1 us return edge rises at 1.6 V/us, VREF
-       peaks 6.04 % above its final value at fast_hot, against 5 %. It meets
-       the limit at typ (3.55 %) and slow_cold (4.20 %), and every ramp and
-       every dip at the 10 us ramp's slope peaks at 2.56 % or less. Four
-       attempts and the analysis of the case are recorded in the design
-       failures document, note 13: every fix tried moved another figure that
-       the design holds (the loop's phase margin or the overshoot of a 1 ms
-       ramp).
-
-The stretch rows below are printed as missed and gate nothing.
+The sign-off's pending list is empty, and the last line of `signoff run` is
+SIGNOFF PASS on both configurations (signoff/vref.toml and
+signoff/vref_core.toml, CI run of commit ed439f9). The stretch rows below
+are printed as missed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -552,10 +533,12 @@ The stretch rows below are printed as missed and gate nothing.
 
    * - Stretch row
      - State
-   * - Temperature coefficient after trim at typical
-     - One sample of 40 at typ reaches 15.89 ppm/C against 15 ppm/C; every
-       sample meets the specification's 40 ppm/C.
    * - Noise density at 10 Hz, rms noise from 0.1 to 10 Hz
-     - 1.29 uV/rtHz and 9.98 uV at typ against 1 uV/rtHz and 5 uV, mostly
+     - 1.29 uV/rtHz and 9.98 uV at typ, against 1 uV/rtHz and 5 uV, mostly
        the flicker noise of the op-amp's load mirror (design failures,
        note 15).
+
+The blocks other than the core are simulated from their schematics with
+estimated wire loads, and their area is an estimate (section 9). The
+on-chip trim-search sequencer that the tester will drive is not part of
+this macro yet.

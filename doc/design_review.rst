@@ -58,8 +58,8 @@ stage covers say so.
      - Model takes NF(T) and a leakage term.
      - model_agreement at every corner: the model of model/vref_model.sv,
        with NF(T), the leakage of Q1 and Q2 and the base currents, is within
-       0.354 mV of the transistors (signoff run, commit 1be27ea). Without
-       NF(T) it misses by 10.2 mV at 125 C, without the leakage by 2.1 mV
+       0.284 mV of the transistors (signoff run, commit ed439f9). Without
+       NF(T) it misses by 10.1 mV at 125 C, without the leakage by 2.0 mV
        (the datasheet's table of the model's terms).
    * - R5
      - Qc at half Q1's density leaves a standing offset of 18 mV.
@@ -291,12 +291,11 @@ The compensation branches add about 6.8 uA of supply current at typ.
 5 Open items
 ------------
 
-The open items are listed in the sign-off's pending list with their reasons.
-Of the measured rows, only overshoot_dip_fast_edge is open: after a dip to
-2.0 V with a 1 us return edge VREF peaks 6.04 % above final at fast_hot
-(CI run of commit 4b57c0e), after the four attempts of failure note 13.
-The stretch row tc_trimmed_typical_stretch reached 15.89 ppm/C on one of 40
-samples at typ against its bound of 15 ppm/C; it gates nothing, and every
-sample meets the specification's 40 ppm/C. The whole circuit's DC solution
-is fragile in ngspice, so the small-signal benches hold their operating
-points from a power-up (failure note 11).
+The sign-off's pending list is empty, and both configurations end in
+SIGNOFF PASS (CI run of commit ed439f9). The row overshoot_dip_fast_edge,
+open after stage 2, is met since the op-amp's output current limit of
+section 6 (3.25 % at fast_hot). The stretch rows of output noise at 10 Hz
+and from 0.1 to 10 Hz miss their bounds (failure note 15); they gate
+nothing. The whole circuit's DC solution is fragile in ngspice, so the
+small-signal benches hold their operating points from a power-up (failure
+note 11).

@@ -195,8 +195,8 @@ the last is built.
        was widened.
    * - A current limit on M6, 64 by 8 um (24 uA at 27 C), now built
      - 2.0 V dip with 1 us edges 3.25 % (fast_hot), 1.16 % (typ) and 0.57 %
-       (slow_cold); phase margin 62.2, 70.4 and 75.8 degrees (scratch runs of
-       the overshoot and loop benches at commit 4a09603 with the change).
+       (slow_cold); phase margin 62.2, 70.4 and 75.8 degrees (CI run of
+       commit ed439f9).
 
 A scratch run of the 2.0 V dip case at fast_hot before the current limit
 (the overshoot bench's supply, commit 1be27ea, node voltages every 0.1 us)
@@ -210,8 +210,9 @@ until VDD reaches about 2.9 V, 0.6 us into the edge, and M6 drove VREF from
 
 A later release of the limiter cannot cure this without a cost. The tail
 stands at 1.08 V in regulation at slow_cold and 3.0 V, so its level leaves
-no room above the 0.6 V release, and a release delayed in time (the 1 pF to the hold node)
-is delayed on slow ramps too, where the 1 ms ramp then overshoots. The
+no room above the 0.6 V release, and a release delayed in time (the 1 pF
+to the hold node) is delayed on slow ramps too, where the 1 ms ramp then
+overshoots. The
 current limit acts instead on how fast M6 can charge VREF while the error
 is false: a PMOS in M6's source, biased from the bias block's mirror gate,
 passes M6's standing 4 to 5 uA in triode and saturates near 24 uA. The
@@ -235,8 +236,8 @@ one more with a 50 ns step limit, so it runs with 20 ns.
 -----------------------------------------------
 
 The output noise density at 10 Hz is 1.29 uV/rtHz at typ and the rms noise
-from 0.1 to 10 Hz 9.98 uV (noise bench, typ), against stretch bounds of
-1 uV/rtHz and 5 uV. The bounds are missed at every corner. A breakdown of
+from 0.1 to 10 Hz 9.98 uV (noise bench, typ, CI run of commit ed439f9),
+against stretch bounds of 1 uV/rtHz and 5 uV. The bounds are missed at every corner. A breakdown of
 the noise power at 10 Hz (a scratch .noise run of the noise bench's circuit
 at typ) puts 62 % of it in the flicker noise of the
 op-amp's load mirror M3 and M4, whose gate area is 64 um2 each. A larger
@@ -261,8 +262,10 @@ copy is off, and reads 4.00 to 4.02 at the three corners (model bench).
 A model of VG(0), m', the resistor ratios, NF(T) and the curvature term
 alone missed the transistors by 1.0 mV at typ with no base current, and by
 2.1 mV at 125 C with no collector-substrate leakage, against the limit of
-1 mV. The current gains of npn13G2 fall from about 1050 at -40 C to 410 at
+1 mV (the model bench's typ run at commit 1be27ea, each term removed in turn
+by scripts/model_terms.py). The current gains of npn13G2 fall from about 1050 at -40 C to 410 at
 125 C at Q1's density, so the base currents into VB, taken through Ra,
 raise VREF by 0.24 mV at -40 C and by 0.95 mV at 125 C. Both terms are in the
-model, whose error is then 0.35 mV at most at the three corners; the
-datasheet's table of the model's terms gives each share.
+model, whose error was then 0.35 mV at most at the three corners, and is
+0.28 mV at most with the op-amp's output current limit (CI run of commit
+ed439f9); the datasheet's table of the model's terms gives each share.

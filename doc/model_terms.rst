@@ -1,10 +1,10 @@
 .. ============================================================================
 .. model_terms.rst  Share of each model term, generated
 .. ============================================================================
-.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit 1be27ea; do not edit.
+.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit ed439f9; do not edit.
 
 The model's error against the transistors at mid code is listed below with
-each term removed in turn (the model bench's typ run of the signoff run of commit 1be27ea, 3.3 V).
+each term removed in turn (the model bench's typ run of the signoff run of commit ed439f9, 3.3 V).
 
 .. list-table:: Model error with one term removed (mV)
    :header-rows: 1
@@ -16,37 +16,37 @@ each term removed in turn (the model bench's typ run of the signoff run of commi
      - 125 C
      - Largest
    * - every term
-     - -0.353
-     - -0.337
-     - 0.006
-     - 0.353
+     - -0.282
+     - -0.264
+     - 0.106
+     - 0.282
    * - NF held at NF0 (tnf = 0)
-     - 3.658
-     - -0.337
-     - -10.174
-     - 10.174
+     - 3.729
+     - -0.264
+     - -10.074
+     - 10.074
    * - no collector-substrate leakage
-     - -0.353
-     - -0.337
-     - -2.149
-     - 2.149
+     - -0.282
+     - -0.264
+     - -2.048
+     - 2.048
    * - no base current (gains of 1e12)
-     - -0.595
-     - -0.832
-     - -0.942
-     - 1.004
+     - -0.524
+     - -0.759
+     - -0.841
+     - 0.918
    * - gains held at their 27 C values
-     - -0.162
-     - -0.337
-     - -0.346
-     - 0.454
+     - -0.091
+     - -0.264
+     - -0.245
+     - 0.371
    * - ec mirror ratio held at 27 C
-     - -0.420
-     - -0.337
-     - 0.057
-     - 0.420
+     - -0.349
+     - -0.264
+     - 0.158
+     - 0.349
    * - no curvature branch (R3 open)
-     - 5.054
-     - -0.897
-     - -11.919
-     - 11.919
+     - 5.125
+     - -0.824
+     - -11.818
+     - 11.818

@@ -70,7 +70,7 @@ The datasheet (`doc/datasheet.rst`) gives every row of the specification and
 of the project with its limit, typical and worst value, the pins, the
 operating conditions, the fit, the trim, the area and the model. Its
 figures, and those below, are from the `signoff run` on each configuration
-that `.ci/run` made on a clean clone of commit 1be27ea with an empty HOME,
+that `.ci/run` made on a clean clone of commit ed439f9 with an empty HOME,
 at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
 -40 C, wcs passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40
 fixed-seed mismatch samples per corner where a row names samples. Every
@@ -84,36 +84,33 @@ The rows of the specification are summarised below.
 
 | Row | Limit | Typical | Worst | Unit | Worst at | Status | Figure from |
 |---|---|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.164 | 0.164 | % | typ | met | extracted core |
-| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.164 | 0.569 | % | slow_cold | met | extracted core |
-| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.76 | 16.22 | ppm/C | slow_cold sample 30 | met | extracted core |
-| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | -0.005 | 0.072 | % | slow_cold sample 9 | met | extracted core |
-| VREF before trim, sigma over mean | at most 0.005 | | 0.00285 | | fast_hot | met | extracted core |
-| Temperature coefficient after trim at typical, stretch | at most 15 | 8.76 | 15.89 | ppm/C | typ sample 30 | missed (stretch) | extracted core |
-| PSRR at 1 kHz | at least 45 | 82.7 | 77.3 | dB | fast_hot | met | extracted core |
+| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.157 | 0.157 | % | typ | met | extracted core |
+| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.157 | 0.563 | % | slow_cold | met | extracted core |
+| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.85 | 16.22 | ppm/C | slow_cold sample 37 | met | extracted core |
+| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | 0.005 | 0.070 | % | fast_hot sample 8 | met | extracted core |
+| VREF before trim, sigma over mean | at most 0.005 | | 0.00277 | | fast_hot | met | extracted core |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 8.85 | 11.24 | ppm/C | typ sample 37 | met (stretch) | extracted core |
+| PSRR at 1 kHz | at least 45 | 82.5 | 80.8 | dB | fast_hot | met | extracted core |
 | Supply current | at most 80 | 57.2 | 57.2 | uA | typ | met | extracted core |
-| VREF error 20 us after a 10 us ramp | at most 1 | 4.8e-6 | 1.1e-4 | % | slow_cold | met | extracted core |
-| Worst final error over the start-up cases | at most 1 | 5.7e-6 | 4.5e-5 | % | slow_cold | met | extracted core |
-| Loop phase margin, 10 pF | at least 50 | 68.9 | 56.5 | deg | fast_hot | met | extracted core |
-| Curvature loop phase margin | at least 50 | 84.0 | 83.0 | deg | fast_hot | met | extracted core |
-| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.353 | 0.354 | mV | fast_hot | met | model against extracted core |
-| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.164 | 0.569 | % | slow_cold | met | extracted core |
+| VREF error 20 us after a 10 us ramp | at most 1 | 3.3e-5 | 7.3e-4 | % | slow_cold | met | extracted core |
+| Worst final error over the start-up cases | at most 1 | 3.8e-5 | 3.8e-5 | % | typ | met | extracted core |
+| Loop phase margin, 10 pF | at least 50 | 70.4 | 62.2 | deg | fast_hot | met | extracted core |
+| Curvature loop phase margin | at least 50 | 83.8 | 82.9 | deg | fast_hot | met | extracted core |
+| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.282 | 0.284 | mV | fast_hot | met | model against extracted core |
+| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.157 | 0.563 | % | slow_cold | met | extracted core |
 
-Of the project's own rows, one is missed: after a dip to 2.0 V with a 1 us
-return edge, VREF peaks 6.04 % above final at fast_hot, against 5 %
-(overshoot_dip_fast_edge). It stands in `signoff/pending` with four recorded
-attempts and the analysis of the case (design failures, note 13). The
-stretch rows of noise at 10 Hz and from 0.1 to 10 Hz miss their bounds
-(1.29 uV/rtHz and 9.98 uV at typ), and one sample of 40 misses the 15 ppm/C
-stretch goal at typ; stretch rows gate nothing.
+Every row of the project is met as well. The stretch rows of noise at 10 Hz
+and from 0.1 to 10 Hz miss their bounds (1.29 uV/rtHz and 9.98 uV at typ);
+stretch rows gate nothing.
 
-The verdict of the run on signoff/vref.toml is SIGNOFF OPEN, because the
-row above is open, and that on signoff/vref_core.toml is SIGNOFF PASS (DRC,
-LVS, extraction, its row and both of its faults). Only a last line of
-SIGNOFF PASS is signed off. Both circuit faults of signoff/vref.toml are
+The last line of the run on signoff/vref.toml is SIGNOFF PASS, and so is
+that on signoff/vref_core.toml (DRC, LVS, extraction, its row and both of
+its faults). Only a last line of SIGNOFF PASS is signed off, and
+`signoff/pending` is empty. Both circuit faults of signoff/vref.toml are
 caught: the load mirror's diode on the wrong side (vref_mid_code_typical)
 and the ec mirror drawn 1:3, which moves the model bench's mirror ratio to
-3.0 and its curvature mismatch to 29.8 % (curvature_current_match).
+3.0 and its curvature mismatch to 29.4 to 30.0 % at the three corners
+(curvature_current_match).
 
 ## 3 Drawn core
 
@@ -185,12 +182,10 @@ The make targets are listed below.
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
 `.ci/run` installs Icarus Verilog when it is missing and the Python
-packages, and calls `make test`. On a clean clone of commit 1be27ea with an
-empty HOME, the whole CI run took 951 s (15 min 51 s) on 8 cores, of which
-the specification check of signoff/vref.toml took 890 s and its fault check
-38 s. The run on a clean clone of commit bbcaa14, after the documents and a
-refactor of the loop bench, took 860 s and gave the same figures in every
-row of both configurations (spec/values.csv compared line by line).
+packages, and calls `make test`. On a clean clone of commit ed439f9 with an
+empty HOME, the whole CI run took 952 s (15 min 52 s) on 8 cores, of which
+the specification check of signoff/vref.toml took 865 s and its fault check
+39 s.
 
 ## 6 Files
 
