@@ -27,10 +27,13 @@ xm4   d2    d2    vdd  vdd  sg13_hv_pmos w=16u  l=4u  ng=1 as=6.08p ad=6.08p ps=
 
 * second stage, short for gm against the 10 pF load
 xm6   out   d1    s6   vdd  sg13_hv_pmos w=80u  l=2u  ng=1 as=30.4p ad=30.4p ps=160.76u pd=160.76u
-* M6's current limit, 16 copies of Q3's 1.5 uA (24 uA at 27 C), in triode at
+* M6's current limit, 32 copies of Q3's 1.5 uA (48 uA at 27 C), in triode at
 * M6's 4 to 5 uA. On a supply that returns from a dip in 1 us the core's
 * error lags the edge, and M6 alone drove VREF 6 % above final (fast_hot).
-xmlim s6    q3c   vdd  vdd  sg13_hv_pmos w=64u  l=8u  ng=1 as=24.32p ad=24.32p ps=128.76u pd=128.76u
+* At 64/8 (24 uA) the limit starved M6 while the bias came up on a 1 ms ramp
+* at ff, 3.6 V and -40 C, and VREF peaked 16.8 % above final; at 128/8 its
+* gate load on q3c slowed the start-up at slow_cold past 1 % after 20 us.
+xmlim s6    q3c   vdd  vdd  sg13_hv_pmos w=96u  l=6u  ng=1 as=36.48p ad=36.48p ps=192.76u pd=192.76u
 * 2 uA sink; the divider draws the rest of M6's current. 4 uA put fast_hot
 * over the supply-current limit once the compensation branches were added.
 xm7   out   nbias vss  vss  sg13_hv_nmos w=2u   l=4u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
