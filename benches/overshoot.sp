@@ -23,6 +23,7 @@ overshoot: VREF above its final value over supply ramps and dips
 .param vlow = 1.5
 .param slope = 0
 .param edge = {slope > 0.5 ? 10u * (vdd - vlow) / vdd : 1u}
+.param load = 0
 
 * -----------------------------------------------------------------------------
 * Supply, trim pins and load
@@ -38,6 +39,7 @@ rtrim0 0    trim0 1k
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
 cload vref 0 10p
+iload vref 0 {load}
 
 .save v(vref) v(vdd)
 + v(xdut.xloop.xcore.q1c) v(xdut.xloop.e)
@@ -105,6 +107,26 @@ meas tran vce1m_q2 max vce_q2
 meas tran vce1m_q3 max vce_q3
 meas tran vce1m_qc max vce_qc
 set vces = ( $vces $&vce1m_q1 $&vce1m_q2 $&vce1m_q3 $&vce1m_qc )
+
+* 1 ms ramp with the 1 uA load that VREF may drive. With a smaller output
+* current limit the op-amp wound up on the starved limit, and VREF peaked
+* 21.7 % above final at slow_cold.
+alterparam load = 1u
+reset
+tran 1u 1.3m 0 0.2u
+meas tran final1m_loaded avg v(vref) from=1.29m to=1.3m
+let overshoot = 100 * (v(vref) / final1m_loaded - 1)
+meas tran ramp1ms_loaded_peak_pct max overshoot
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+meas tran vce1ml_q1 max vce_q1
+meas tran vce1ml_q2 max vce_q2
+meas tran vce1ml_q3 max vce_q3
+meas tran vce1ml_qc max vce_qc
+set vces = ( $vces $&vce1ml_q1 $&vce1ml_q2 $&vce1ml_q3 $&vce1ml_qc )
+alterparam load = 0
 
 * Dips to 1.5 V and to 2.0 V from 150 us with 1 us edges, each after a 10 us ramp
 alterparam ramp = 10u

@@ -823,8 +823,8 @@ Every case settled to one operating point at all three crossings.
 The overshoot testbench ramps the supply in 10 us, 100 us and 1 ms and dips
 it to 1.5 V and to 2.0 V, once with 1 us edges and once with edges at the
 slope of the 10 us ramp. The limits are those of the project's overshoot
-rows, and the figures are from the extracted core. The results are given
-below.
+rows, and the figures are from the extracted core, with the op-amp's output
+current limit of 96 by 6 um (commit 30e4794). The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -837,60 +837,58 @@ below.
      - fast_cold
    * - Peak above final, 10 us ramp (%)
      - at most 5
-     - 0.192
-     - 0.321
-     - 0.229
+     - 0.154
+     - 0.543
+     - 0.210
    * - Peak above final, 100 us ramp (%)
      - at most 5
-     - 3.609
-     - 2.561
-     - 0.088
+     - 1.773
+     - 1.603
+     - 0.188
    * - Peak above final, 1 ms ramp (%)
      - at most 5
-     - 3.644
-     - 2.442
-     - 1.570
+     - 1.736
+     - 1.454
+     - 0.124
    * - Peak after dips, ramp-slope edges (%)
      - at most 5
-     - 1.751
-     - 4.407
-     - 1.633
+     - 1.005
+     - 2.694
+     - 1.338
    * - Peak after dips, 1 us edges (%)
      - at most 5
-     - 3.245, met
-     - **5.211, missed**
-     - **5.461, missed**
+     - 0.586
+     - 3.053
+     - 3.735
    * - Lowest VDD within 1 % on the 1 ms ramp (V)
      - at most 3.0 (stretch)
-     - 2.359
-     - 2.156
-     - 1.948
+     - 2.346
+     - 2.152
+     - 2.049
    * - Highest npn VCE (V)
      - at most 1.2
-     - 0.553
-     - 0.543
-     - 0.786
+     - 0.546
+     - 0.536
+     - 0.783
    * - Result
      -
      - met
-     - missed
-     - missed
+     - met
+     - met
    * - Run
      -
-     - ``signoff sim signoff/vref.toml overshoot --corner slow_cold --at vdd=3.0 --at temp=125 --out build/cross2/overshoot_ss_3v0_125 -j 1``
-     - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at vdd=3.0 --at temp=125 --out build/cross2/overshoot_ff_3v0_125 -j 1``
-     - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at vdd=3.6 --at temp=-40 --out build/cross2/overshoot_ff_3v6_m40 -j 1``
+     - ``signoff sim signoff/vref.toml overshoot --corner slow_cold --at vdd=3.0 --at temp=125 --out build/cross4/overshoot_ss_3v0_125 -j 1``
+     - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at vdd=3.0 --at temp=125 --out build/cross4/overshoot_ff_3v0_125 -j 1``
+     - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at vdd=3.6 --at temp=-40 --out build/cross4/overshoot_ff_3v6_m40 -j 1``
 
-The row for dips with 1 us edges (overshoot_dip_fast_edge) was met at
-slow_hot (3.245 %) and missed at fast_hot_low (5.211 %) and at fast_cold
-(5.461 %). Its worst case in each run is the dip to 2.0 V. That row is
-already an open item of the sign-off, as missed at the locked fast_hot
-corner, and the attempts to close it are recorded in Design failures,
-section 13. The peaks fall 0.3 to 1.2 us into the supply's return, which
-starts at 171 us. The dips to 1.5 V stay at or under 2.1 % at every
-crossing. Of the rows that were met, the ramp-slope dips at fast_hot_low
-(4.407 %) and the 100 us and 1 ms ramps at slow_hot (3.609 % and 3.644 %)
-have the least margin.
+Every row is met at the three crossings. Before the output current limit,
+the dip to 2.0 V with 1 us edges missed at fast_hot_low (5.211 %) and at
+fast_cold (5.461 %), as at the locked fast_hot corner (Design failures,
+section 13). A first size of the limit (64 by 8 um) then let the 1 ms ramp
+at fast_cold peak 16.8 % above final, which the row
+overshoot_ramp_1ms_fast_cold of the project's configuration now holds at
+5 %. The dip to 2.0 V with 1 us edges at fast_cold (3.735 %) and the 100 us
+and 1 ms ramps at slow_hot (1.773 % and 1.736 %) have the least margin.
 
 5 Trim bench on 120 further seeds
 ---------------------------------
@@ -1021,14 +1019,12 @@ gives.
 
 The crossing runs leave these points open:
 
-1. The dip to 2.0 V with 1 us edges misses the 5 % overshoot limit at
-   fast_hot_low and at fast_cold, with the extracted core.
-2. Start-up and overshoot were not run at the two passive crossings, because
+1. Start-up and overshoot were not run at the two passive crossings, because
    ``--at`` can't reach them and only the function testbench was run there.
-3. The whole circuit was not run at slow_cold_high, and the bias, curvature
+2. The whole circuit was not run at slow_cold_high, and the bias, curvature
    and trim testbenches were not run there. Nor were the trim and
    temperature, codes, supply, PSRR, loop and offset start-up benches, or any
    mismatch sample, run at any crossing.
-4. One of the 120 further samples at slow_cold (10000059) failed to
+3. One of the 120 further samples at slow_cold (10000059) failed to
    simulate in the code change of the first run. With the code change's
    step held to 10 ns, the repeated run gives every sample its figures.

@@ -193,10 +193,26 @@ the last is built.
      - 2.0 V dip with 1 us edges 3.70 % at fast_hot, but the loop's phase
        margin fell to 49.1 degrees there and 54.9 at typ (loop bench), so it
        was widened.
-   * - A current limit on M6, 64 by 8 um (24 uA at 27 C), now built
+   * - A current limit on M6, 64 by 8 um (24 uA at 27 C)
      - 2.0 V dip with 1 us edges 3.25 % (fast_hot), 1.16 % (typ) and 0.57 %
        (slow_cold); phase margin 62.2, 70.4 and 75.8 degrees (CI run of
-       commit ed439f9).
+       commit ed439f9, SIGNOFF PASS). At the fast cold crossing (ff, 3.6 V,
+       -40 C) a 1 ms ramp then peaked 16.8 % above final: the limit starved
+       M6 while the bias came up, the op-amp drove M6's gate fully on, and
+       M6 dumped its current once the bias rose (scratch run of the
+       overshoot bench's ramp, 585 us into it).
+   * - A current limit of 128 by 8 um (48 uA)
+     - The crossing's 1 ms ramp 0.26 %, phase margin 69.2 degrees at
+       fast_hot, but the limit's 1024 um2 of gate on q3c slowed the bias at
+       start-up, and VREF was 9.8 % low 20 us after the 10 us ramp at
+       slow_cold (startup bench).
+   * - A current limit of 32 by 2 um (48 uA)
+     - Start-up met, but phase margin 53.1 degrees at fast_hot and the fast
+       dip 4.89 % at the fast cold crossing. The limit's gate capacitance
+       from s6 to q3c bypasses its triode resistance in the loop's band, so
+       a small gate degenerates M6.
+   * - A current limit of 96 by 6 um (48 uA), now built
+     - See the CI figures below.
 
 A scratch run of the 2.0 V dip case at fast_hot before the current limit
 (the overshoot bench's supply, commit 1be27ea, node voltages every 0.1 us)

@@ -13,6 +13,7 @@ temperature for the small-signal decks. These are hints only, and every
 result is the converged operating point of its own corner and sample.
 """
 
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -61,7 +62,7 @@ def settle(corner, celsius):
     """Settled node voltages of a power-up run at mid code."""
     folder = ROOT / "build/runs" / f"nodeset_{corner}_{celsius}"
     deck = (ROOT / "benches/function.sp").read_text()
-    deck = deck.replace(".tran 0.1u 150u", "")
+    deck = re.sub(r"(?m)^\.tran .*$", "", deck)
     deck = deck.replace("\n.end", "\n.control\ntran 0.1u 150u 149u\nset filetype=ascii\nwrite final.raw\n.endc\n.end")
     deck = deck.replace("\n.control\n", f"\n.control\noption temp={celsius}\n")
     folder.mkdir(parents=True, exist_ok=True)
