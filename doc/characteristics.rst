@@ -2,9 +2,9 @@
 .. characteristics.rst  Characteristics tables, generated
 .. ============================================================================
 .. Written by scripts/datasheet_table.py (make datasheet-table) from the signoff
-.. run of commit ed439f9; do not edit.
+.. run of commit 1e6683f; do not edit.
 
-The rows of the specification are listed first (signoff run of commit ed439f9).
+The rows of the specification are listed first (signoff run of commit 1e6683f).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -19,92 +19,92 @@ The rows of the specification are listed first (signoff run of commit ed439f9).
      - Status
    * - VREF at mid code against VR0, typical corner
      - at least -1.5, at most 1.5
-     - 0.15722
-     - 0.15722
+     - 0.16076
+     - 0.16076
      - %
      - typ
      - met, extracted core
    * - VREF at mid code against VR0, every corner
      - at least -1.5, at most 1.5
-     - 0.15722
-     - 0.56297
+     - 0.16076
+     - 0.56633
      - %
      - slow_cold
      - met, extracted core
    * - Temperature coefficient after trim, box method, -40 to 125 C
      - at most 40
-     - 8.8485
-     - 16.22
+     - 8.8735
+     - 16.273
      - ppm/C
      - slow_cold sample 37
      - met, extracted core
    * - VREF at 27 C after trim against the typical VR0
      - at least -0.3, at most 0.3
-     - 0.00495
-     - 0.0697
+     - 0.00585
+     - 0.0737
      - %
      - fast_hot sample 8
      - met, extracted core
    * - VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %)
      - at most 0.005
      - 
-     - 0.0027687
+     - 0.0027684
      - 
      - fast_hot, sigma/mean of 40 samples
      - met, extracted core
    * - Temperature coefficient after trim at typical, stretch
      - at most 15
-     - 8.8485
-     - 11.24
+     - 8.8735
+     - 11.316
      - ppm/C
      - typ sample 37
      - met (stretch), extracted core
    * - PSRR at 1 kHz
      - at least 45
-     - 82.51
-     - 80.842
+     - 82.628
+     - 78.981
      - dB
      - fast_hot
      - met, extracted core
    * - Supply current
      - at most 80
-     - 57.153
-     - 57.153
+     - 57.157
+     - 57.157
      - uA
      - typ
      - met, extracted core
    * - VREF error 20 us after a 10 us supply ramp from 0 V
      - at most 1
-     - 3.3348e-05
-     - 0.00072937
+     - 3.098e-05
+     - 0.0017031
      - %
      - slow_cold
      - met, extracted core
    * - Worst final VREF error over the start-up cases, no second operating point
      - at most 1
-     - 3.7617e-05
-     - 3.7617e-05
+     - 2.6149e-05
+     - 2.6149e-05
      - %
      - typ
      - met, extracted core
    * - Loop phase margin with a 10 pF load
      - at least 50
-     - 70.387
-     - 62.183
+     - 75.606
+     - 66.431
      - deg
      - fast_hot
      - met, extracted core
    * - Phase margin of the curvature branch's current loop
      - at least 50
-     - 83.844
-     - 82.85
+     - 83.958
+     - 82.991
      - deg
      - fast_hot
      - met, extracted core
    * - Model against transistors, VREF at mid code from -40 to 125 C
      - at most 1
-     - 0.282
-     - 0.2839
+     - 0.3189
+     - 0.3206
      - mV
      - fast_hot
      - met, model against extracted core
@@ -138,8 +138,8 @@ The rows of the specification are listed first (signoff run of commit ed439f9).
      - measured (stretch), block run
    * - VREF at mid code against VR0, core extracted, every corner
      - at least -1.5, at most 1.5
-     - 0.15722
-     - 0.56297
+     - 0.16076
+     - 0.56633
      - %
      - slow_cold
      - met, extracted core
@@ -195,7 +195,7 @@ The rows that the project adds follow, from the same run.
    * - Worst final VREF error with 4 sigma of op-amp offset, held low and 1 ms ramp
      - at most 1
      - 
-     - 3.4346e-05
+     - 4.4531e-05
      - %
      - slow_cold
      - met, extracted core
@@ -208,57 +208,78 @@ The rows that the project adds follow, from the same run.
      - met, extracted core
    * - Least drain headroom of the ec mirror over -40 to 125 C after trim
      - at least 0.1
-     - 0.15385
+     - 0.1538
      - 0.149
      - V
      - slow_cold sample 33
      - met, extracted core
    * - VREF peak above its final value over a 10 us supply ramp
      - at most 5
-     - 0.31583
-     - 0.47966
+     - 0.16666
+     - 0.49349
      - %
      - fast_hot
      - met, extracted core
    * - VREF peak above its final value over a 100 us supply ramp
      - at most 5
-     - 0.23165
-     - 1.3777
+     - 0.15946
+     - 1.6375
      - %
      - fast_hot
      - met, extracted core
    * - VREF peak above its final value over a 1 ms supply ramp
      - at most 5
-     - 0.97365
-     - 1.2788
+     - 1.371
+     - 1.4497
      - %
      - fast_hot
      - met, extracted core
    * - VREF peak above final after dips to 1.5 V and 2.0 V, edges at the 10 us ramp's slope
      - at most 5
-     - 1.096
-     - 1.7027
+     - 1.2882
+     - 3.0081
      - %
      - fast_hot
      - met, extracted core
    * - VREF peak above final after dips to 1.5 V and 2.0 V with 1 us edges
      - at most 5
-     - 1.1616
-     - 3.2532
+     - 2.0733
+     - 4.1831
      - %
      - fast_hot
      - met, extracted core
+   * - VREF peak above its final value over a 1 ms supply ramp, ff at 3.6 V and -40 C
+     - at most 5
+     - 
+     - 0.124
+     - %
+     - fast_hot temp=-40
+     - met, extracted core
+   * - VREF peak above its final value over a 1 ms supply ramp with a 1 uA load
+     - at most 5
+     - 1.6428
+     - 1.6428
+     - %
+     - typ
+     - met, extracted core
+   * - VREF peak above its final value over a 1 ms supply ramp, tt at 3.0 V and -40 C
+     - at most 5
+     - 
+     - 0.088842
+     - %
+     - typ temp=-40 vdd=3.0
+     - met, extracted core
    * - Lowest VDD with VREF within 1 % of final on a 1 ms ramp
      - at most 3
-     - 2.1439
-     - 2.1554
+     - 2.1442
+     - 2.1567
      - V
-     - fast_hot
+     - slow_cold
      - met (stretch), extracted core
    * - Highest VCE of Q1, Q2, Q3 and the Qc group over the ramps and dips
      - at most 1.2
-     - 0.68174
-     - 0.7759
+     - 0.68006
+     - 0.7746
      - V
      - slow_cold
      - met, extracted core
@@ -271,85 +292,85 @@ The rows that the project adds follow, from the same run.
      - met, extracted core
    * - VREF error 20 us after a 10 us supply ramp, mismatch samples
      - at most 1
-     - 2.3394e-05
-     - 0.0029324
+     - 2.5758e-05
+     - 0.0068148
      - %
      - slow_cold sample 13
      - met, extracted core
    * - VREF peak above its final value over a 10 us supply ramp, mismatch samples
      - at most 5
-     - 0.31493
-     - 0.63271
+     - 0.21879
+     - 0.63696
      - %
      - fast_hot sample 16
      - met, extracted core
    * - Supply rejection at 10 kHz
      - at least 30
-     - 63.14
-     - 61.656
+     - 63.18
+     - 61.707
      - dB
      - slow_cold
      - met (stretch), extracted core
    * - Supply rejection at 100 kHz
      - at least 20
-     - 41.025
-     - 39.274
+     - 41.146
+     - 39.462
      - dB
      - slow_cold
      - met (stretch), extracted core
    * - Supply rejection at 1 MHz
      - at least 0
-     - 16.887
-     - 15.305
+     - 17.537
+     - 14.814
      - dB
      - slow_cold
      - met (stretch), extracted core
    * - Output noise density of VREF at 1 kHz, mid code
      - at most 300
-     - 158.62
-     - 183.34
+     - 158.61
+     - 183.33
      - nV/sqrt(Hz)
      - fast_hot
      - met (stretch), extracted core
    * - Output noise density of VREF at 10 Hz, mid code
      - at most 1000
-     - 1291
-     - 1582.5
+     - 1290.8
+     - 1582.4
      - nV/sqrt(Hz)
      - fast_hot
      - missed (stretch), extracted core
    * - Output noise of VREF from 0.1 to 10 Hz, rms
      - at most 5
-     - 9.9789
-     - 12.242
+     - 9.9775
+     - 12.241
      - uV
      - fast_hot
      - missed (stretch), extracted core
    * - Output noise of VREF from 10 Hz to 100 kHz, rms
      - at most 100
-     - 39.995
-     - 44.127
+     - 39.92
+     - 44.077
      - uV
      - fast_hot
      - met (stretch), extracted core
    * - Line regulation of VREF at mid code from 3.0 to 3.6 V, magnitude
      - at most 100
-     - 28.383
-     - 28.383
+     - 25.883
+     - 28.102
      - ppm/V
-     - typ
+     - slow_cold
      - met (stretch), extracted core
    * - Load regulation of VREF at mid code for a 1 uA load, magnitude
      - at most 100
-     - 34.836
-     - 54.291
+     - 26.565
+     - 45.597
      - ppm
      - fast_hot
      - met (stretch), extracted core
    * - Q1 current over Qc current at 27 C, less one (the two are equal at 27 C)
      - at least -5, at most 5
-     - 1.856
-     - 1.988
+     - 1.862
+     - 1.996
      - %
      - fast_hot
      - met, extracted core

@@ -22,7 +22,7 @@ input pair) is drawn from the kit's parameterised cells. A real-number
 SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit ed439f9 (section 5 names it again at each
+made on a clean clone of commit 1e6683f (section 5 names it again at each
 table). Each figure simulates the core extracted from its layout
 (capacitance only) with the other blocks as schematics and estimated wire
 loads between blocks, unless it is marked as a model or block-run figure.
@@ -264,7 +264,7 @@ The bench vbe_fit sweeps one npn13G2 (Nx = 1) at Q1's PTAT current from -40
 to 125 C and fits equation (8) of "Expression for the Temperature Dependence
 of the Bandgap Voltage of Silicon", section 4, with the curved VG(T) of its
 section 3 (VG(0) = 1.17323 V, A = 0.049 V, B = 0.567, Tr = 300 K). The
-results at each corner are listed below (signoff run of commit ed439f9).
+results at each corner are listed below (signoff run of commit 1e6683f).
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ and Q2 in common centroid about the Q3 row, inside a ring of dummy npns and
 a substrate-tie ring. Each ratio resistor is a chain of equal rppd segments
 interdigitated with its partner, with dummy segments at the ends, and the
 op-amp's input pair is an ABBA quad. The core is clean in DRC and matches
-its schematic in LVS (signoff/vref_core.toml, signoff run of commit ed439f9).
+its schematic in LVS (signoff/vref_core.toml, signoff run of commit 1e6683f).
 
 .. figure:: vref_core_layout.png
 
@@ -364,7 +364,7 @@ the core.
      - 58,220
      - layout
    * - vref_opamp (18 pF and 4 pF of cap_cmim)
-     - 30,400
+     - 31,500
      - estimate
    * - vref_curv (64 Qc units, R3, R4)
      - 12,400
@@ -430,7 +430,7 @@ The bench then runs the model in Icarus and the whole macro on transistors
 at mid code from -40 to 125 C in 5 C steps and at 27 C, at the corner's
 supply. The largest difference is the row model_agreement (section 5), and
 the errors at the ends of the range and at 27 C are listed below (signoff
-run of commit ed439f9).
+run of commit 1e6683f).
 
 .. list-table::
    :header-rows: 1
@@ -441,21 +441,21 @@ run of commit ed439f9).
      - slow_cold
      - fast_hot
    * - At -40 C
-     - -0.282
-     - -0.276
-     - -0.284
+     - -0.319
+     - -0.312
+     - -0.321
    * - At 27 C
-     - -0.264
-     - -0.276
-     - -0.257
+     - -0.302
+     - -0.312
+     - -0.296
    * - At 125 C
+     - 0.056
      - 0.106
-     - 0.152
-     - 0.027
+     - -0.033
    * - Largest, -40 to 125 C
-     - 0.282
-     - 0.277
-     - 0.284
+     - 0.319
+     - 0.313
+     - 0.321
 
 The fitted parameters that the bench prints are listed below for the same
 run.
@@ -485,9 +485,9 @@ run.
      - 29.15
      - 29.15
    * - Line sensitivity S (uV/V)
-     - -30.2
-     - -29.8
-     - 15.1
+     - -27.6
+     - -30.1
+     - 26.3
 
 Each term's share at typ is shown below.
 
@@ -524,7 +524,7 @@ the model sweeps document.
 
 The sign-off's pending list is empty, and the last line of `signoff run` is
 SIGNOFF PASS on both configurations (signoff/vref.toml and
-signoff/vref_core.toml, CI run of commit ed439f9). The stretch rows below
+signoff/vref_core.toml, CI run of commit 1e6683f). The stretch rows below
 are printed as missed and gate nothing.
 
 .. list-table::

@@ -58,8 +58,8 @@ stage covers say so.
      - Model takes NF(T) and a leakage term.
      - model_agreement at every corner: the model of model/vref_model.sv,
        with NF(T), the leakage of Q1 and Q2 and the base currents, is within
-       0.284 mV of the transistors (signoff run, commit ed439f9). Without
-       NF(T) it misses by 10.1 mV at 125 C, without the leakage by 2.0 mV
+       0.321 mV of the transistors (signoff run, commit 1e6683f). Without
+       NF(T) it misses by 10.1 mV at 125 C, without the leakage by 2.1 mV
        (the datasheet's table of the model's terms).
    * - R5
      - Qc at half Q1's density leaves a standing offset of 18 mV.
@@ -288,13 +288,66 @@ op-amp before the fix was built.
 
 The compensation branches add about 6.8 uA of supply current at typ.
 
-5 Open items
+5 Review of the output current limit
+------------------------------------
+
+A current limit was added in the source of the op-amp's output device M6
+(a PMOS biased from the bias block's mirror gate q3c) to close the fast-dip
+overshoot of failure note 13. A reviewer with no part in the change worked
+cases through its first size, 64 by 8 um (24 uA at 27 C), with the
+project's benches and scratch decks. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 22 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 1 ms supply ramp, tt, 3.0 V, -40 C: VREF peaked 16.2 % above
+       final (1.83 % before the change). Q3 carries only its trickle near
+       VDD = 2.05 V, the limit starves M6, the op-amp winds up, and M6
+       dumps its current once the bias rises.
+     - serious
+     - Limit of 96 by 6 um (48 uA at 27 C), whose gate on q3c still lets
+       the bias start at slow_cold.
+     - Row overshoot_ramp_1ms_typical_cold_low (0.089 % in a scratch run
+       of the final size).
+   * - L2
+     - 1 ms ramp at slow_cold with the 1 uA load that VREF may drive: VREF
+       peaked 21.7 % above final (0.014 % before the change).
+     - serious
+     - As L1.
+     - Row overshoot_ramp_1ms_loaded at every corner; the overshoot bench
+       runs the loaded ramp (0.065 % at slow_cold in a scratch run).
+   * - L3
+     - The main loop's unity-gain frequency fell by about 20 %, to 390 kHz
+       at typ, below the plan's window of 400 to 800 kHz.
+     - minor
+     - None; the phase margin rose at every corner and the supply
+       rejection at 1 kHz stayed above 78 dB.
+     - loop_phase_margin and psrr_1k at every corner.
+
+The same mechanism as L1 showed at the fast cold crossing (ff, 3.6 V,
+-40 C), 16.8 % on the 1 ms ramp, in the crossing runs; the row
+overshoot_ramp_1ms_fast_cold holds it. A limit of 128 by 8 um cured the
+ramps but its gate load on q3c left VREF 9.8 % low 20 us after the 10 us
+ramp at slow_cold, which the 96 by 6 um limit does not (failure note 13).
+The reviewer found no fault in the start-up with offset, the 10 us ramp on
+40 samples at slow_cold, the limit's saturation current against M6's
+current (at least 4 times M6's current in every case run at 64 by 8 um), the headroom at
+3.0 V, or the curvature loop.
+
+6 Open items
 ------------
 
 The sign-off's pending list is empty, and both configurations end in
-SIGNOFF PASS (CI run of commit ed439f9). The row overshoot_dip_fast_edge,
+SIGNOFF PASS (CI run of commit 1e6683f). The row overshoot_dip_fast_edge,
 open after stage 2, is met since the op-amp's output current limit of
-section 6 (3.25 % at fast_hot). The stretch rows of output noise at 10 Hz
+section 5. The stretch rows of output noise at 10 Hz
 and from 0.1 to 10 Hz miss their bounds (failure note 15); they gate
 nothing. The whole circuit's DC solution is fragile in ngspice, so the
 small-signal benches hold their operating points from a power-up (failure

@@ -212,7 +212,10 @@ the last is built.
        from s6 to q3c bypasses its triode resistance in the loop's band, so
        a small gate degenerates M6.
    * - A current limit of 96 by 6 um (48 uA), now built
-     - See the CI figures below.
+     - 2.0 V dip with 1 us edges 4.18 % (fast_hot), 2.07 % (typ) and 0.42 %
+       (slow_cold); the crossing's 1 ms ramp 0.12 %; the 1 ms ramp with a
+       1 uA load 1.64 % or less; phase margin 66.4, 75.6 and 81.7 degrees
+       (CI run of commit 1e6683f, SIGNOFF PASS).
 
 A scratch run of the 2.0 V dip case at fast_hot before the current limit
 (the overshoot bench's supply, commit 1be27ea, node voltages every 0.1 us)
@@ -231,9 +234,10 @@ to the hold node) is delayed on slow ramps too, where the 1 ms ramp then
 overshoots. The
 current limit acts instead on how fast M6 can charge VREF while the error
 is false: a PMOS in M6's source, biased from the bias block's mirror gate,
-passes M6's standing 4 to 5 uA in triode and saturates near 24 uA. The
-first size (12 uA) degenerated M6 enough to cost 7 degrees of margin at
-fast_hot; at 24 uA the margin rose instead.
+passes M6's standing 4 to 5 uA in triode and saturates near 48 uA. Its gate
+capacitance from s6 to q3c bypasses its triode resistance in the loop's
+band, so a long gate keeps the margin, but the same capacitance loads q3c
+and slows the bias at start-up, which sets the size between the two.
 
 14 Slow start of some samples at slow_cold
 ------------------------------------------
@@ -252,7 +256,7 @@ one more with a 50 ns step limit, so it runs with 20 ns.
 -----------------------------------------------
 
 The output noise density at 10 Hz is 1.29 uV/rtHz at typ and the rms noise
-from 0.1 to 10 Hz 9.98 uV (noise bench, typ, CI run of commit ed439f9),
+from 0.1 to 10 Hz 9.98 uV (noise bench, typ, CI run of commit 1e6683f),
 against stretch bounds of 1 uV/rtHz and 5 uV. The bounds are missed at every corner. A breakdown of
 the noise power at 10 Hz (a scratch .noise run of the noise bench's circuit
 at typ) puts 62 % of it in the flicker noise of the
@@ -283,5 +287,5 @@ by scripts/model_terms.py). The current gains of npn13G2 fall from about 1050 at
 125 C at Q1's density, so the base currents into VB, taken through Ra,
 raise VREF by 0.24 mV at -40 C and by 0.95 mV at 125 C. Both terms are in the
 model, whose error was then 0.35 mV at most at the three corners, and is
-0.28 mV at most with the op-amp's output current limit (CI run of commit
-ed439f9); the datasheet's table of the model's terms gives each share.
+0.32 mV at most with the op-amp's output current limit (CI run of commit
+1e6683f); the datasheet's table of the model's terms gives each share.

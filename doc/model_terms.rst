@@ -1,10 +1,10 @@
 .. ============================================================================
 .. model_terms.rst  Share of each model term, generated
 .. ============================================================================
-.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit ed439f9; do not edit.
+.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit 1e6683f; do not edit.
 
 The model's error against the transistors at mid code is listed below with
-each term removed in turn (the model bench's typ run of the signoff run of commit ed439f9, 3.3 V).
+each term removed in turn (the model bench's typ run of the signoff run of commit 1e6683f, 3.3 V).
 
 .. list-table:: Model error with one term removed (mV)
    :header-rows: 1
@@ -16,37 +16,37 @@ each term removed in turn (the model bench's typ run of the signoff run of commi
      - 125 C
      - Largest
    * - every term
-     - -0.282
-     - -0.264
-     - 0.106
-     - 0.282
+     - -0.319
+     - -0.302
+     - 0.056
+     - 0.319
    * - NF held at NF0 (tnf = 0)
-     - 3.729
-     - -0.264
-     - -10.074
-     - 10.074
+     - 3.692
+     - -0.302
+     - -10.124
+     - 10.124
    * - no collector-substrate leakage
-     - -0.282
-     - -0.264
-     - -2.048
-     - 2.048
+     - -0.319
+     - -0.302
+     - -2.099
+     - 2.099
    * - no base current (gains of 1e12)
-     - -0.524
-     - -0.759
-     - -0.841
-     - 0.918
+     - -0.561
+     - -0.797
+     - -0.892
+     - 0.961
    * - gains held at their 27 C values
-     - -0.091
-     - -0.264
-     - -0.245
-     - 0.371
+     - -0.128
+     - -0.302
+     - -0.295
+     - 0.413
    * - ec mirror ratio held at 27 C
-     - -0.349
-     - -0.264
-     - 0.158
-     - 0.349
+     - -0.386
+     - -0.302
+     - 0.108
+     - 0.386
    * - no curvature branch (R3 open)
-     - 5.125
-     - -0.824
-     - -11.818
-     - 11.818
+     - 5.088
+     - -0.862
+     - -11.869
+     - 11.869

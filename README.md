@@ -70,7 +70,7 @@ The datasheet (`doc/datasheet.rst`) gives every row of the specification and
 of the project with its limit, typical and worst value, the pins, the
 operating conditions, the fit, the trim, the area and the model. Its
 figures, and those below, are from the `signoff run` on each configuration
-that `.ci/run` made on a clean clone of commit ed439f9 with an empty HOME,
+that `.ci/run` made on a clean clone of commit 1e6683f with an empty HOME,
 at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
 -40 C, wcs passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40
 fixed-seed mismatch samples per corner where a row names samples. Every
@@ -84,20 +84,20 @@ The rows of the specification are summarised below.
 
 | Row | Limit | Typical | Worst | Unit | Worst at | Status | Figure from |
 |---|---|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.157 | 0.157 | % | typ | met | extracted core |
-| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.157 | 0.563 | % | slow_cold | met | extracted core |
-| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.85 | 16.22 | ppm/C | slow_cold sample 37 | met | extracted core |
-| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | 0.005 | 0.070 | % | fast_hot sample 8 | met | extracted core |
+| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.161 | 0.161 | % | typ | met | extracted core |
+| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.161 | 0.566 | % | slow_cold | met | extracted core |
+| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.87 | 16.27 | ppm/C | slow_cold sample 37 | met | extracted core |
+| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | 0.006 | 0.074 | % | fast_hot sample 8 | met | extracted core |
 | VREF before trim, sigma over mean | at most 0.005 | | 0.00277 | | fast_hot | met | extracted core |
-| Temperature coefficient after trim at typical, stretch | at most 15 | 8.85 | 11.24 | ppm/C | typ sample 37 | met (stretch) | extracted core |
-| PSRR at 1 kHz | at least 45 | 82.5 | 80.8 | dB | fast_hot | met | extracted core |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 8.87 | 11.32 | ppm/C | typ sample 37 | met (stretch) | extracted core |
+| PSRR at 1 kHz | at least 45 | 82.6 | 79.0 | dB | fast_hot | met | extracted core |
 | Supply current | at most 80 | 57.2 | 57.2 | uA | typ | met | extracted core |
-| VREF error 20 us after a 10 us ramp | at most 1 | 3.3e-5 | 7.3e-4 | % | slow_cold | met | extracted core |
-| Worst final error over the start-up cases | at most 1 | 3.8e-5 | 3.8e-5 | % | typ | met | extracted core |
-| Loop phase margin, 10 pF | at least 50 | 70.4 | 62.2 | deg | fast_hot | met | extracted core |
-| Curvature loop phase margin | at least 50 | 83.8 | 82.9 | deg | fast_hot | met | extracted core |
-| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.282 | 0.284 | mV | fast_hot | met | model against extracted core |
-| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.157 | 0.563 | % | slow_cold | met | extracted core |
+| VREF error 20 us after a 10 us ramp | at most 1 | 3.1e-5 | 1.7e-3 | % | slow_cold | met | extracted core |
+| Worst final error over the start-up cases | at most 1 | 2.6e-5 | 2.6e-5 | % | typ | met | extracted core |
+| Loop phase margin, 10 pF | at least 50 | 75.6 | 66.4 | deg | fast_hot | met | extracted core |
+| Curvature loop phase margin | at least 50 | 84.0 | 83.0 | deg | fast_hot | met | extracted core |
+| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.319 | 0.321 | mV | fast_hot | met | model against extracted core |
+| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.161 | 0.566 | % | slow_cold | met | extracted core |
 
 Every row of the project is met as well. The stretch rows of noise at 10 Hz
 and from 0.1 to 10 Hz miss their bounds (1.29 uV/rtHz and 9.98 uV at typ);
@@ -182,10 +182,10 @@ The make targets are listed below.
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
 `.ci/run` installs Icarus Verilog when it is missing and the Python
-packages, and calls `make test`. On a clean clone of commit ed439f9 with an
-empty HOME, the whole CI run took 952 s (15 min 52 s) on 8 cores, of which
-the specification check of signoff/vref.toml took 865 s and its fault check
-39 s.
+packages, and calls `make test`. On a clean clone of commit 1e6683f with an
+empty HOME, the whole CI run took 1014 s (16 min 54 s) on 8 cores, of which
+the specification check of signoff/vref.toml took 923 s and its fault check
+40 s.
 
 ## 6 Files
 
