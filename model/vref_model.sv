@@ -61,7 +61,7 @@ module vref_model #(
     real leak1_i0, leak1_xti, leak1_ea;
     real leak4_i0, leak4_xti, leak4_ea;
 
-    // Resistors R0 (1 + tc1 dT + tc2 dT^2), the ladder's segments and the ec mirror
+    // Resistors and the ec mirror's ratio, R0 (1 + tc1 dT + tc2 dT^2), and the ladder's segments
     real r1_0, r1_tc1, r1_tc2;
     real r2_0, r2_tc1, r2_tc2;
     real r3_0, r3_tc1, r3_tc2;
@@ -170,7 +170,7 @@ module vref_model #(
         above = 0.0;
         for (int index = 0; index < LADDER_SEGMENTS - code; index++)
             above += segment[index];
-        above *= 1.0 + ladder_tc1 * delta + ladder_tc2 * delta * delta;
+        above = resistor(above, ladder_tc1, ladder_tc2, delta);
         return resistor(rl2_0, rl2_tc1, rl2_tc2, delta)
              / (resistor(rl1_0, rl1_tc1, rl1_tc2, delta) + above);
     endfunction
@@ -201,7 +201,7 @@ module vref_model #(
         ra     = resistor(ra_0, ra_tc1, ra_tc2, delta);
         rb     = resistor(rb_0, rb_tc1, rb_tc2, delta);
         p      = tap_ratio(code, delta);
-        mirror = mirror_0 * (1.0 + mirror_tc1 * delta + mirror_tc2 * delta * delta);
+        mirror = resistor(mirror_0, mirror_tc1, mirror_tc2, delta);
 
         // Q1 unit at the bench's current, equation (8)
         vbe_ref = vg0 * (1.0 - x) + x * vbe0 - (m_prime - n_exponent) * vt * $ln(x);

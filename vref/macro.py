@@ -10,7 +10,7 @@ from vref import spicerun, tc, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Starting values of the two mid-code processes
+# Mid-code nodesets of each corner, as starting values
 CORNER_NODESETS = {"slow_cold": "benches/nodeset_slow_cold.inc", "fast_hot": "benches/nodeset_fast_hot.inc"}
 
 # Temperature sweeps run from 25 C up and down. A sweep that steps into a
