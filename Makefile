@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 SIM     := signoff sim $(CONFIG)
+BLOCKS  := vref_core vref_curv vref_bias
 
 .PHONY: all test pytest signoff kit-rules nodeset npn plots clean
 
@@ -28,7 +29,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 kit-rules: layout
-	$(PYTHON) -m vref.kit_rules build/gds/vref_core.gds
+	@for block in $(BLOCKS); do \
+		echo "kit rules on $$block"; \
+		$(PYTHON) -m vref.kit_rules build/gds/$$block.gds || exit 1; \
+	done
 
 # The commit of the run is recorded first, for the footers of the plots
 signoff: layout
@@ -56,7 +60,7 @@ npn:
 .PHONY: layout layout-plot
 
 layout:
-	$(PYTHON) layout/vref_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-plot: layout
 	$(PYTHON) layout/plot_core.py

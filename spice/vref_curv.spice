@@ -26,10 +26,18 @@ XCC    ota_out vss    cap_cmim w=20u l=20u  $ 0.6 pF, dominant pole of the loop
 * Follower and R4
 * -----------------------------------------------------------------------------
 XMF    pg      fgate  r4    vss  sg13_hv_nmos w=10u l=1u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  $ wide, weak inversion holds the gate near 1 V
-XR4A   r4      r4a    vss   rppd w=2u l=160.6u  $ R4, four 20.8 kOhm segments, 3 uA at 0.25 V
-XR4B   r4a     r4b    vss   rppd w=2u l=160.6u
-XR4C   r4b     r4c    vss   rppd w=2u l=160.6u
-XR4D   r4c     vss    vss   rppd w=2u l=160.6u
+* R4 is drawn as ten equal straight segments, 642.4 um in all as before the
+* split; the six extra heads add about 0.25 % (35 Ohm each).
+XR4A   r4      r4a    vss   rppd w=2u l=64.24u  $ R4, 83 kOhm, 3 uA at 0.25 V
+XR4B   r4a     r4b    vss   rppd w=2u l=64.24u
+XR4C   r4b     r4c    vss   rppd w=2u l=64.24u
+XR4D   r4c     r4d    vss   rppd w=2u l=64.24u
+XR4E   r4d     r4e    vss   rppd w=2u l=64.24u
+XR4F   r4e     r4f    vss   rppd w=2u l=64.24u
+XR4G   r4f     r4g    vss   rppd w=2u l=64.24u
+XR4H   r4g     r4h    vss   rppd w=2u l=64.24u
+XR4I   r4h     r4i    vss   rppd w=2u l=64.24u
+XR4J   r4i     vss    vss   rppd w=2u l=64.24u
 
 * -----------------------------------------------------------------------------
 * Current mirrors
@@ -49,7 +57,12 @@ XMO4   ec      ng     vss   vss  sg13_hv_nmos w=16u l=4u ng=1 as=6.08p ad=6.08p 
 * Qc and R3
 * -----------------------------------------------------------------------------
 XMQ    vdd     vcas   qc    vss  sg13_hv_nmos w=16u l=1u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u  $ as the core cascodes, qc near vref
-XR3    ec      e      vss   rppd w=2u l=147u  $ about 19 kOhm, the length sets R2/R3
+* R3 is drawn as four equal straight segments, 147 um in all as before the
+* split; the three extra heads add about 0.55 % (35 Ohm each).
+XR3A   ec      r3a    vss   rppd w=2u l=36.75u  $ about 19 kOhm, the length sets R2/R3
+XR3B   r3a     r3b    vss   rppd w=2u l=36.75u
+XR3C   r3b     r3c    vss   rppd w=2u l=36.75u
+XR3D   r3c     e      vss   rppd w=2u l=36.75u
 * Qc, 64 units at the current density of Q1, self-heating off as in the core
 XQC1   qc      vb     ec    vss  npn13G2 Nx=1 selft=0
 XQC2   qc      vb     ec    vss  npn13G2 Nx=1 selft=0
