@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 SIM     := signoff sim $(CONFIG)
-BLOCKS  := vref_core vref_trim vref_curv vref_bias vref_startup
+BLOCKS  := vref_core vref_opamp vref_trim vref_curv vref_bias vref_startup
 
 .PHONY: all test pytest signoff kit-rules nodeset npn plots clean
 

@@ -80,7 +80,7 @@ def main():
 
     text, worst = settled.held_run("noise", macro.powered(),
                                    macro.powered("", "ac 1"),
-                                   macro.POWERED_DRIVEN, SWEEP)
+                                   macro.POWERED_DRIVEN, SWEEP, guess=True)
     if SOLVER not in text:
         raise spicerun.SimulationError("the noise run did not switch to the sparse solver")
     frequency, density = noise.read_curve(spicerun.run_folder() / "noise.txt")

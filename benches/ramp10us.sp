@@ -33,15 +33,28 @@ cload vref 0 10p
 * Figures
 * -----------------------------------------------------------------------------
 * The final value is the mean over 50 to 60 us; the error is taken 20 us
-* after the ramp ends. The step is held to 20 ns: with ngspice's own step,
-* 4 of 40 samples at slow_cold stopped 2.3 us into the ramp with a time step
-* too small in Q3, and with 50 ns one still did.
+* after the ramp ends, and the settling time runs from the ramp's end to the
+* last time VREF is 1 % from final.
+*
+* With ngspice's default truncation error control (trtol=7) a step limit
+* above 0.2 us stopped some samples at typ and slow_cold near 0.4 to 0.55 V
+* of supply, before any node of the macro is up. With trtol=1 all 40 samples
+* of each corner ran even with no step limit, and their peaks agreed with a
+* 20 ns limit within 0.02 % of VREF. The step limit here is ngspice's own,
+* one print step.
+.option trtol=1
 .control
-tran 0.1u 60u 0 20n
+tran 0.1u 60u
 meas tran final_v avg v(vref) from=50u to=60u
 let overshoot = 100 * (v(vref) / final_v - 1)
 let error = 100 * abs(v(vref) / final_v - 1)
 meas tran ramp_peak_pct max overshoot
 meas tran ramp_error_pct find error at=30u
+meas tran within_time when error=1 cross=LAST
+let settle_us = 1e6 * (within_time - 10u)
+if settle_us < 0
+  let settle_us = 0
+end
+echo "ramp_settle_us = $&settle_us"
 .endc
 .end

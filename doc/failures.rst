@@ -289,3 +289,63 @@ raise VREF by 0.24 mV at -40 C and by 0.95 mV at 125 C. Both terms are in the
 model, whose error was then 0.35 mV at most at the three corners, and is
 0.32 mV at most with the op-amp's output current limit (CI run of commit
 1e6683f); the datasheet's table of the model's terms gives each share.
+
+18 Overshoot after a supply dip
+-------------------------------
+
+After the supply dipped to under about 1.2 V and came back in 1 us, VREF
+peaked up to 62 % above final (review of stages 2 and 3), and up to 121 %
+with a 2 us hold (brownout benches on scratch decks of the schematic). A
+fresh power-up with every node discharged stays under 0.6 %. Node groups of
+the op-amp were discharged one at a time at the end of the dip in scratch
+runs, and only the common-gate bias vcg mattered (61 % to 0.13 % at typ,
+dip to 0.5 V held 20 us). During the dip vcg sits at the low supply. On the
+return the bias mirror, whose gate q3c the trickle had pulled to ground,
+bursts and lifts vcg, and so s1, ahead of VREF. Cc then draws its charge
+from d1 through MCG1, M6 turns on and drives VREF up before the core
+conducts. The headroom limiter did not act, because with the core off both
+pair gates sit at VDD and the tail is high.
+
+Two devices were added to the op-amp. A diode-connected NMOS (MVC, 2 by 2
+um) from vcg to VREF keeps vcg within one threshold of VREF, and a series
+NMOS on VREF (MLO, 4 by 1 um) keeps the limiter on until VREF is above
+about 0.6 V, below the start-up release at every corner. Every dip held
+100 us, and every dip with 10 us edges, then stays under 3 % at the three
+corners (brownout benches). The load mirror's size change of note 19 came
+with them.
+
+Dips to 0 to 1.0 V with 1 us edges held only 2 us still overshoot, up to
+121 % at typ, 101 % at slow_cold and 82 % at fast_hot (scratch runs of the
+schematic). VREF has not decayed in 2 us, so the gate on VREF does not
+hold the limiter, and vcg again leads. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - Dips with 1 us edges held 2 us, worst
+     - Other dips of the grid, worst
+   * - 1 Clamp and gated limiter above (built)
+     - 121 % (typ, 0.5 V)
+     - 3.6 % (fast_hot)
+   * - 2 As 1, and an NMOS on hold pulling vcg to ground
+     - 52 % (fast_hot, 2.0 V)
+     - 65 % (fast_hot, 2.0 V, 10 us edges)
+   * - 3 As 1, and vcg filtered by 1 MOhm and 1 pF
+     - 61 % (fast_hot, 0.5 V; 8 cases run)
+     - 2.9 % (typ, 0.5 V held 20 us)
+   * - 4 As 1, and 0.3 pF from vcg to ground
+     - 24 % (fast_hot, 0.5 V)
+     - 7.1 % (slow_cold, dip to 0 V, 10 us edges)
+   * - 5 As 1, and a PMOS switch in M6's source gated by hold, with 2 pF
+       from hold to VDD
+     - 98 % (slow_cold, 1.0 V; 5 cases run)
+     - 0.14 % (2 cases run)
+
+In attempt 5 the capacitor pushed hold below ground on the falling edge, so
+the switch was on through the dip. Attempts 2 and 4 show that vcg must
+neither be discharged while VREF is still up nor slowed while it is down,
+so a fix needs a signal of the core's own state, which the op-amp does not
+have. The rows brownout_fast_short_peak stay open with the built design's
+figures.

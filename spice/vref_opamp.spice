@@ -21,9 +21,10 @@ xm1b d1 g1 tail vss sg13_hv_nmos w=20u l=5u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40
 * tail, 2.5 uA from nbias
 xm5   tail  nbias vss  vss  sg13_hv_nmos w=2.5u l=4u  ng=1 as=0.95p ad=0.95p ps=5.76u  pd=5.76u
 
-* load mirror, long and wide to keep its offset share small
-xm3   d1    d2    vdd  vdd  sg13_hv_pmos w=16u  l=4u  ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
-xm4   d2    d2    vdd  vdd  sg13_hv_pmos w=16u  l=4u  ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+* load mirror, long and wide for offset and flicker noise. At 16/4 it gave
+* 62 % of VREF's noise power at 10 Hz (typ); 32/8 keeps VSG and quarters it.
+xm3   d1    d2    vdd  vdd  sg13_hv_pmos w=32u  l=8u  ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
+xm4   d2    d2    vdd  vdd  sg13_hv_pmos w=32u  l=8u  ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
 
 * second stage, short for gm against the 10 pF load
 xm6   out   d1    s6   vdd  sg13_hv_pmos w=80u  l=2u  ng=1 as=30.4p ad=30.4p ps=160.76u pd=160.76u
@@ -58,6 +59,11 @@ xms2c s2    nbias vss  vss  sg13_hv_nmos w=4u   l=16u ng=1 as=1.52p ad=1.52p ps=
 xmpb  vcg   q3c   vdd  vdd  sg13_hv_pmos w=1u   l=16u ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 xmdb1 vcg   vcg   mid  vss  sg13_hv_nmos w=1u   l=4u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 xmdb2 mid   mid   vss  vss  sg13_hv_nmos w=1u   l=4u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
+* vcg clamp, at most one threshold above VREF. After a supply dip vcg sits at
+* the low supply while VREF is still up, and on the return the bias mirror's burst
+* lifts vcg, and so s1, ahead of VREF; Cc then takes its charge from d1 and M6
+* drives VREF up to 60 % above final. Off in regulation (0.5 V of VGS at typ).
+xmvc  vcg   vcg   out  vss  sg13_hv_nmos w=2u   l=2u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
 * 18 pF for a loop crossing near 500 kHz, bottom plate on VREF. The drawn
 * core's wiring took 12 pF from 61 to 47 degrees at typ; 18 pF gives 69.
 xcc   s1    out   cap_cmim w=110u l=110u
@@ -76,7 +82,11 @@ xmlp  hold  q3c   vdd  vdd  sg13_hv_pmos w=1u   l=16u ng=1 as=0.38p ad=0.38p ps=
 * The sense is small, so the limiter lets go only once the tail is well back
 * up. At 20/1 it let go early on a supply returning from a dip in 1 us, and
 * VREF rose 6.9 % above final (slow_cold); at 2/1 the ramps stay under 2.5 %.
-xmls  hold  tail  vss  vss  sg13_hv_nmos w=2u   l=1u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
+xmls  hold  tail  hos  vss  sg13_hv_nmos w=2u   l=1u  ng=1 as=0.76p ad=0.76p ps=4.76u  pd=4.76u
+* The limiter also holds M6 off until VREF is above about 0.6 V (typ), below
+* the start-up release at every corner. After a dip to under 1 V the tail is
+* back up before the core conducts, so the tail alone released M6 early.
+xmlo  hos   out   vss  vss  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.52p ad=1.52p ps=8.76u  pd=8.76u
 xmla  d2    hold  vss  vss  sg13_hv_nmos w=1u   l=8u  ng=1 as=0.38p ad=0.38p ps=2.76u  pd=2.76u
 
 .ends vref_opamp

@@ -109,6 +109,13 @@ def pins(nodes, driven):
     return "\n".join(lines) + "\n"
 
 
+def guesses(nodes, driven):
+    """Nodesets of the held nodes at their settled voltages."""
+    lines = ["* Held nodes as the first guess of each operating point, written by vref.settled"]
+    lines += [f".nodeset v({node})={nodes[node]:.10g}" for node in nodes if "#" not in node and node not in driven]
+    return "\n".join(lines) + "\n"
+
+
 def check_pins(name):
     """Largest pin current in the operating point that NAME.raw holds, checked against 1 nA."""
     raw = spicerun.run_folder() / f"{name}.raw"
@@ -125,12 +132,22 @@ def check_pins(name):
     return worst
 
 
-def held_run(name, circuit, small_signal, driven, analyses):
-    """Power CIRCUIT up, hold SMALL_SIGNAL at that state, run ANALYSES; output and worst pin current."""
+def held_run(name, circuit, small_signal, driven, analyses, guess=False):
+    """Power CIRCUIT up, hold SMALL_SIGNAL at that state, run ANALYSES; output and worst pin current.
+
+    With GUESS the held nodes are also nodesets. A noise run solves its own
+    operating point again on the sparse solver, which with every block drawn
+    took over 10 minutes from zero at typ and 3.5 minutes from the nodesets.
+    """
     nodes = power_up(f"{name}_power_up", circuit)
-    (spicerun.run_folder() / "pins.inc").write_text(pins(nodes, driven))
+    folder = spicerun.run_folder()
+    (folder / "pins.inc").write_text(pins(nodes, driven))
+    includes = ".include pins.inc"
+    if guess:
+        (folder / "nodeset.inc").write_text(guesses(nodes, driven))
+        includes += "\n.include nodeset.inc"
     deck = small_signal + f"""
-.include pins.inc
+{includes}
 .control
 op
 set filetype=binary

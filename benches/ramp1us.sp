@@ -1,0 +1,44 @@
+ramp1us: VREF over a 1 us supply ramp from 0 V
+* =============================================================================
+* ramp1us.sp  Start-up from a 1 us supply ramp, every node discharged
+* =============================================================================
+.include ../spice/vref_top.spice
+.include ../spice/vref_core.spice
+.include ../spice/vref_opamp.spice
+.include ../spice/vref_trim.spice
+.include ../spice/vref_curv.spice
+.include ../spice/vref_bias.spice
+.include ../spice/vref_startup.spice
+.option method=gear reltol=1e-4 klu
+
+* -----------------------------------------------------------------------------
+* Supply, trim pins and load
+* -----------------------------------------------------------------------------
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 10
+vhigh   high   0 pwl(0 0 1u {vdd})
+rtrim4 high trim4 1k
+rtrim3 0    trim3 1k
+rtrim2 0    trim2 1k
+rtrim1 0    trim1 1k
+rtrim0 0    trim0 1k
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+cload vref 0 10p
+
+.save v(vref)
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+* The final value is the mean over 50 to 60 us; the error is taken 20 us
+* after the ramp ends.
+.control
+tran 0.1u 60u 0 0.1u
+meas tran final_v avg v(vref) from=50u to=60u
+let overshoot = 100 * (v(vref) / final_v - 1)
+let error = 100 * abs(v(vref) / final_v - 1)
+meas tran peak_pct max overshoot
+meas tran settle_pct find error at=21u
+.endc
+.end
