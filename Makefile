@@ -41,11 +41,7 @@ signoff: layout
 	if [ -n "$$(git status --porcelain)" ]; then commit=$$commit-dirty; fi && \
 	echo $$commit > build/signoff_run.txt && \
 	echo "signoff run of commit $$commit"
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@scripts/signoff_all.sh
 
 # -----------------------------------------------------------------------------
 # Generated files
@@ -63,7 +59,7 @@ layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-plot: layout
-	$(PYTHON) layout/plot_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/plot_block.py $$block || exit 1; done
 
 # Datasheet plots, from the run folders of the last make signoff
 plots: layout-plot

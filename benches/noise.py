@@ -21,9 +21,10 @@ from vref import macro, noise, settled, spicerun
 # The held operating point is still solved under KLU, and the noise run
 # switches to the sparse solver; the log must then name it.
 SWEEP = """option sparse
-noise v(vref) vsupply dec 5 0.1 10meg
+noise v(vref) vsupply dec 5 0.1 10meg 1
 setplot noise1
-wrdata noise.txt onoise_spectrum"""
+wrdata noise.txt onoise_spectrum
+write noise_sources.raw"""
 SOLVER = "Using SPARSE 1.3 as Direct Linear Solver"
 
 # -----------------------------------------------------------------------------
@@ -72,6 +73,8 @@ def resistor_noise_ratios():
 # Output noise
 # -----------------------------------------------------------------------------
 SPOTS = {"noise_10hz_nv": 10, "noise_1khz_nv": 1e3}
+SOURCE_AT = 10
+SOURCE_COUNT = 5
 BANDS = {"noise_0p1_10hz_uv": (0.1, 10), "noise_10hz_100khz_uv": (10, 1e5)}
 
 
@@ -92,6 +95,15 @@ def main():
         print(f"{name} = {noise.density_at(frequency, density, at) * 1e9:.2f}")
     for name, (low, high) in BANDS.items():
         print(f"{name} = {noise.band_rms(frequency, density, low, high) * 1e6:.4f}")
+
+    # Largest sources at 10 Hz, for the datasheet
+    raw = spicerun.run_folder() / "noise_sources.raw"
+    variables, values = settled.read_raw(raw)
+    sources = noise.largest_sources([name for name, _ in variables], values, SOURCE_AT, SOURCE_COUNT)
+    rows = ["device,density_nv"] + [f"{device},{density * 1e9:.2f}" for device, density in sources]
+    (spicerun.run_folder() / "noise_sources.csv").write_text("\n".join(rows) + "\n")
+    raw.unlink()
+    print(f"noise_largest_source_nv = {sources[0][1] * 1e9:.2f}")
     return 0
 
 if __name__ == "__main__":

@@ -50,12 +50,27 @@ slow vref 0 holdlow 0 hold
 * moves the input-referred offset by -1.195 mV per mV at slow_cold. 4.35 mV
 * there is 5.2 mV at the inputs, 4 x 1.29 mV, the input offset sigma of the
 * op-amp with its compensation branches. M3 is used because the drawn core
-* renumbers the input pair's devices. reset clears every alter, so the shift
+* renumbers the input pair's devices. The drawn op-amp splits M3 into two
+* halves of its ABBA row, X23 and X32 of the extracted netlist (drain d1,
+* gate d2, 16 by 8 um), and both are shifted; the run checks their size
+* first, so a renumbered extraction stops it. reset clears every alter, so the shift
 * is applied again after each reset. The shift seen at the inputs is the
 * change of g1 - c2 against the run without offset, where the loop holds the
 * pair balanced. The 1 ms ramps limit the step to 0.2 us, because the loop
 * takes over abruptly near VDD = 1.8 V and longer steps fail to converge.
 .control
+
+* The two halves of M3
+let m3_width = @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[w] + @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[w]
+let m3_length = @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[l]
+if abs(m3_width - 32u) > 1n
+  echo "Error: the extracted op-amp's devices X23 and X32 are not the halves of M3"
+  quit 1
+end
+if abs(m3_length - 8u) > 1n
+  echo "Error: the extracted op-amp's devices X23 and X32 are not the halves of M3"
+  quit 1
+end
 
 * No offset
 tran 0.1u 200u
@@ -69,7 +84,8 @@ set worst = 0
 alterparam ramp = 10u
 alterparam hold_low = 0
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
 tran 0.1u 200u
 set reference = $curplot
 meas tran plus_settled_v avg v(vref) from=190u to=200u
@@ -81,7 +97,8 @@ echo "offset_plus_mv = $&offset_plus_mv"
 * Positive offset, VREF held low
 alterparam hold_low = 1
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
 tran 0.1u 150u
 meas tran plus_low_final_v find v(vref) at=150u
 meas tran plus_low_bottom_v min v(vref) from=140u to=150u
@@ -99,7 +116,8 @@ set lowest = "$&lowest_now"
 alterparam hold_low = 0
 alterparam ramp = 1m
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
 tran 1u 1.1m 0 0.2u
 meas tran plus_ramp_final_v find v(vref) at=1.1m
 meas tran plus_ramp_bottom_v min v(vref) from=1.09m to=1.1m
@@ -117,7 +135,8 @@ set lowest = "$&lowest_now"
 alterparam ramp = 10u
 alterparam hold_low = 0
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
 tran 0.1u 200u
 set reference = $curplot
 meas tran minus_settled_v avg v(vref) from=190u to=200u
@@ -129,7 +148,8 @@ echo "offset_minus_mv = $&offset_minus_mv"
 * Negative offset, VREF held low
 alterparam hold_low = 1
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
 tran 0.1u 150u
 meas tran minus_low_final_v find v(vref) at=150u
 meas tran minus_low_bottom_v min v(vref) from=140u to=150u
@@ -147,7 +167,8 @@ set lowest = "$&lowest_now"
 alterparam hold_low = 0
 alterparam ramp = 1m
 reset
-alter @n.xdut.xloop.xamp.xm3.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
+alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
 tran 1u 1.1m 0 0.2u
 meas tran minus_ramp_final_v find v(vref) at=1.1m
 meas tran minus_ramp_bottom_v min v(vref) from=1.09m to=1.1m

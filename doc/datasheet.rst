@@ -336,55 +336,101 @@ gives its checks.
 9 Layout and area
 -----------------
 
-The core is drawn by script from the kit's PCells. The npn array places Q1
-and Q2 in common centroid about the Q3 row, inside a ring of dummy npns and
-a substrate-tie ring. Each ratio resistor is a chain of equal rppd segments
-interdigitated with its partner, with dummy segments at the ends, and the
-op-amp's input pair is an ABBA quad. The core is clean in DRC and matches
-its schematic in LVS (signoff/vref_core.toml, signoff run of commit 1e6683f).
+Every block is drawn by its own short script under ``layout/`` from the
+kit's PCells, placed one at a time and wired by hand-placed routes
+(``make layout``). The core's npn array places Q1 and Q2 in common centroid
+about the Q3 row, inside a ring of dummy npns and a substrate-tie ring, and
+each ratio resistor is a chain of equal rppd segments interdigitated with
+its partner, with dummy segments at the ends. The op-amp's input pair is an
+ABBA quad in the core. The matching of the other blocks is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Matching and placement
+   * - vref_opamp
+     - load mirror as one ABBA row of four halves; common gates side by
+       side on one gate bar; the six compensation sinks in one row in the
+       order 1 2 2 1 1 2; Cc (four cap_cmim units, because one MIM may not
+       exceed 5625 um2) and Cd over the block's own devices
+   * - vref_trim
+     - the 31 graded segments in ladder order in one row, with a dummy at
+       each end; each level-0 switch over its tap, each higher level over
+       the pair that it selects; the bit buffers at the TRIM pins' edge
+   * - vref_curv
+     - Qc's 64 units in an 8 by 8 array inside a ring of 36 dummies; R3 and
+       R4 as chains of equal segments with dummies; the ec mirror as one
+       row O O D O O; the Iconst OTA's pair and loads side by side
+   * - vref_bias
+     - the Q3 mirror as one PMOS row (dummy, nbias, q3c, vcas, dummy); the
+       rhigh trickle as 72 straight segments of 100 um
+   * - vref_startup
+     - the rhigh pull-up as 28 straight segments of 100 um; detector and
+       injector under VREF's entry
+
+Every block is clean in DRC and matches its schematic in LVS in its own
+configuration, and the project's own measurement of LU.b and the wide-metal
+spacing (``make kit-rules``) finds no violation in any of them (RUN_LAYOUT).
+The drawn areas are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - vref_core
+     - 204.0 by 285.4
+     - 58,220
+   * - vref_opamp
+     - 116.0 by 144.0
+     - 16,704
+   * - vref_curv
+     - 133.8 by 115.7
+     - 15,481
+   * - vref_bias
+     - 50.0 by 119.9
+     - 5,996
+   * - vref_trim
+     - 188.7 by 23.4
+     - 4,413
+   * - vref_startup
+     - 24.6 by 104.4
+     - 2,568
+   * - Sum of the blocks
+     -
+     - 103,382 (0.103 mm2)
+
+The blocks alone take 0.103 mm2 of the 0.11 mm2 budget of the drawn macro.
+The macro's own area, with the VDD and VSS ring and the routes between the
+blocks, is set when it is assembled.
 
 .. figure:: vref_core_layout.png
 
    The drawn core.
 
-The areas are listed below. The other blocks are not drawn yet, so their
-area is an estimate: the sum of their device areas (MOS with its diffusion,
-resistors and capacitors with their spacing, npn units at 6.7 by 7.1 um),
-multiplied by 1.8, the ratio of the drawn core's area to the same sum for
-the core.
+.. figure:: vref_opamp_layout.png
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
+   The drawn op-amp, with Cc and Cd over its devices.
 
-   * - Part
-     - Area (um2)
-     - Basis
-   * - vref_core, drawn (204.0 by 285.4 um)
-     - 58,220
-     - layout
-   * - vref_opamp (18 pF and 4 pF of cap_cmim)
-     - 31,500
-     - estimate
-   * - vref_curv (64 Qc units, R3, R4)
-     - 12,400
-     - estimate
-   * - vref_bias (rhigh trickle)
-     - 19,800
-     - estimate
-   * - vref_startup
-     - 7,700
-     - estimate
-   * - vref_trim
-     - 1,900
-     - estimate
-   * - Macro
-     - about 130,000 (0.13 mm2)
-     - estimate
+.. figure:: vref_curv_layout.png
 
-The estimate exceeds the plan's budget of 0.09 mm2, mainly because the
-op-amp's compensation grew to 22 pF of cap_cmim to hold the phase margin
-with the drawn core's wiring.
+   The drawn curvature branch.
+
+.. figure:: vref_trim_layout.png
+
+   The drawn trim ladder.
+
+.. figure:: vref_bias_layout.png
+
+   The drawn bias block.
+
+.. figure:: vref_startup_layout.png
+
+   The drawn start-up circuit.
 
 10 Real-number model
 --------------------
@@ -519,7 +565,45 @@ model/vref_model_sweep.sv and its self-checks model/vref_model_test.sv.
 3.0, 3.3 and 3.6 V with each corner's parameters, and records the result in
 the model sweeps document.
 
-11 Open items
+11 Simulation settings for integrators
+--------------------------------------
+
+The macro was verified in ngspice 45 with the kit's corner libraries and its
+OSDI device models. The settings below are those that the verification
+needed, and a chip's own simulation of the macro needs the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value and reason
+   * - Integration
+     - ``method=gear reltol=1e-4``, as in every run of the verification.
+   * - Time step of a power-up
+     - With ngspice's default ``trtol=7``, a step limit of 0.2 us or less:
+       with 0.5 us or 1 us some mismatch samples stopped with a time step
+       too small at typ and slow_cold while the supply was under 0.6 V.
+       With ``.option trtol=1`` every sample of a 10 us ramp ran with no
+       step limit at every corner (40 samples a corner), and the peak
+       agreed with a 20 ns limit within 0.02 % of VREF (design failures,
+       note 21).
+   * - Operating point
+     - A DC operating point of the whole macro from zero does not converge
+       at 3.6 V; start from a power-up transient, or give nodesets of a
+       settled power-up.
+   * - Solver
+     - KLU for transients and operating points of the extracted blocks
+       (about 30 times faster than the sparse solver); the sparse solver
+       for ``.noise``, which KLU does not run. A noise run solves its own
+       operating point, so give it nodesets of the settled state.
+   * - npn self-heating
+     - The schematics give every npn13G2 ``selft=0``. An extracted netlist
+       writes them without it, so the kit's self-heating is on there. Each
+       device dissipates under 1 uW, and turning it off changed no result
+       of the power-up runs.
+
+12 Open items
 -------------
 
 The sign-off's pending list is empty, and the last line of `signoff run` is

@@ -341,7 +341,113 @@ The reviewer found no fault in the start-up with offset, the 10 us ramp on
 current (at least 4 times M6's current in every case run at 64 by 8 um), the headroom at
 3.0 V, or the curvature loop.
 
-6 Open items
+6 Review of stages 2 and 3, as built
+------------------------------------
+
+The changed netlists, the layout script, both configurations and the
+datasheet were read, CI was run again on a clean clone, and transient and
+noise cases were run with the core extracted. The findings and their state
+after stage 4 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - After a supply dip to 0 to 1.2 V held 20 us with 1 us edges, VREF
+       peaked up to 61.7 % above final (typ), 46.1 % (slow_cold) and
+       35.9 % (fast_hot).
+     - serious
+     - The common-gate bias vcg led VREF on the return and Cc drew its
+       charge from d1 (failure note 18). A clamp holds vcg within one
+       threshold of VREF, and the limiter holds M6 off until VREF is above
+       about 0.6 V. Dips to 0 to 1.0 V held 2 us with 1 us edges still
+       overshoot; five attempts are recorded.
+     - Rows brownout_fast_short, brownout_fast_long, brownout_slow_short
+       and brownout_slow_long (peak and settle) and ramp_1us at every
+       corner; brownout_fast_short_peak stands in the pending list.
+   * - T2
+     - Noise from 0.1 to 10 Hz of 8.6 to 12.2 uV and 1.11 to 1.58 uV/rtHz
+       at 10 Hz, against 5 uV and 1 uV/rtHz.
+     - moderate
+     - Load mirror at 32 by 8 um (four times the gate area). Three
+       attempts are recorded (failure note 19); the five largest
+       contributors are in the datasheet.
+     - Stretch rows noise_10hz_stretch and noise_0p1_10hz_stretch at every
+       corner.
+   * - T3
+     - A 10 us ramp with a 0.2 us step limit stopped with a time step too
+       small on some seeds.
+     - moderate
+     - Not self-heating (failure note 21). With today's design a 0.2 us
+       limit runs 40 samples at every corner and 0.5 us does not; with
+       trtol=1 no limit is needed, and the ramp bench uses it.
+     - Rows ramp_settle_mismatch, ramp_peak_mismatch and ramp_settle_time
+       on 40 samples at every corner; datasheet section 11.
+   * - T4
+     - Macro estimated at 0.13 mm2 against the plan's 0.09 mm2.
+     - minor
+     - Every block drawn; Cc and Cd of the op-amp lie over its own
+       devices. The drawn blocks' areas are in the datasheet; the macro's
+       own area comes with its assembly.
+     - Each block's configuration reports its area.
+   * - T5
+     - On the 10 us ramp at slow_cold VREF settled about 15 us after the
+       ramp's end, against 20 us.
+     - moderate
+     - None yet (failure note 22); the settling time is printed for every
+       corner and sample.
+     - Row ramp_settle_time (20 us) and stretch row
+       ramp_settle_time_stretch (10 us) on 40 samples at every corner.
+
+The brown-out repair stays inside the op-amp (two devices), so the blocks,
+their ports and the plan are unchanged.
+
+7 Review of the plan of stages 4 to 6
+-------------------------------------
+
+The findings on the trim-search sequencer were taken into the plan of
+stage 6, which is not built yet. They are listed here so that the stage
+that builds it covers each with a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 9 41
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+   * - P1
+     - The logic supply absent while VDD ramps: level shifters latch at
+       random and hand the ladder a random code.
+     - serious
+     - A detector in the VDD domain holds the sequencer's code off the
+       ladder while the logic supply is absent; both supply orders benched.
+   * - P2
+     - A half step taken at 27 C but the search judged at -40 and 125 C.
+     - serious
+     - The search runs at 27 C with each corner's process and supply.
+   * - P3
+     - Two microseconds of settling per trial is short.
+     - serious
+     - Four clocks a trial at 1 MHz, the search starting from code 16.
+   * - P4
+     - No report of a part outside the trim span or an open target.
+     - serious
+     - A sixth decision raises a range flag; a single-compare mode.
+   * - P5
+     - CI time and aborts of the longest runs.
+     - serious
+     - Every sample judged with the model and a comparator model; one
+       transistor search per corner with the logic in d_cosim.
+
+8 Open items
 ------------
 
 The sign-off's pending list is empty, and both configurations end in

@@ -349,3 +349,84 @@ neither be discharged while VREF is still up nor slowed while it is down,
 so a fix needs a signal of the core's own state, which the op-amp does not
 have. The rows brownout_fast_short_peak stay open with the built design's
 figures.
+
+19 Low-frequency noise after the load mirror's enlargement
+----------------------------------------------------------
+
+Note 15 put 62 % of the noise power at 10 Hz in the load mirror. A .noise
+run at typ that prints each device's share, with every block drawn but the
+op-amp, gave 1289 nV/rtHz at 10 Hz: the load mirror 1013 nV, the
+compensation sinks 326 nV, the curvature branch 561 nV (its ec mirror's
+reference, the Iconst OTA's loads and pair, and the PMOS copy of Iconst)
+and the input pair in the core 456 nV. Three attempts were made against the
+stretch bounds of 1000 nV/rtHz at 10 Hz and 5 uV from 0.1 to 10 Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Attempt (typ, scratch .noise runs from the held power-up)
+     - 10 Hz (nV/rtHz)
+     - 0.1 to 10 Hz (uV)
+     - Built
+   * - 1 Load mirror M3 and M4 from 16 by 4 um to 32 by 8 um
+     - 939
+     - ATTEMPT1_BAND
+     - yes
+   * - 2 As 1, with the compensation sinks, the Iconst OTA, its PMOS copy
+       and the ec mirror at four times their gate area
+     - 759
+     - 5.62
+     - no
+   * - 3 As 2, with the core's input pair at four times its gate area
+     - ATTEMPT3_10HZ
+     - ATTEMPT3_BAND
+     - no
+
+The load mirror keeps its VSG at twice the width and length. The phase
+margin at typ was 70.6 degrees with it (loop bench, op-amp on its
+schematic, the other blocks drawn), against 75.6 degrees in the CI run of
+commit 1e6683f, where only the core was drawn. Attempt 2 and 3 were estimates on edited
+copies of the simulated netlist and were not built, because each costs
+area and the input pair is part of the drawn core. The density at 10 Hz
+meets its bound at typ with attempt 1; the band misses at every corner.
+
+20 Noise bench past its time limit with every block drawn
+---------------------------------------------------------
+
+With the trim ladder and the start-up circuit drawn as well, the noise
+bench stopped at its own limit of 600 s at typ. A noise analysis solves
+its operating point again, on the sparse solver that .noise needs, and
+from zero that took dynamic gmin stepping for over 7 minutes, though the
+held operating point on KLU took 5 s. A single frequency point took as long
+as the whole sweep, so the sweep itself was not the cost. The noise bench
+now also gives every held node its settled voltage as a nodeset, and the
+whole sweep takes 3.7 minutes at typ.
+
+21 Time step too small on power-up with a coarse step limit
+-----------------------------------------------------------
+
+With a 0.5 us or 1 us step limit, or none, some mismatch samples of the
+10 us ramp stopped with a time step too small at typ and slow_cold, 1.1 to
+1.9 us into the ramp, where the supply is 0.36 to 0.55 V and no node of the
+macro is up yet; a 0.2 us limit ran every sample at every corner (40
+samples a corner, scratch configuration of the ramp10us bench). The
+extracted netlists write every npn13G2 without selft=0, so self-heating is
+on there, but giving every extracted npn selft=0 left the same samples
+stopping at the same times. ngspice's truncation error control with
+trtol=1 instead of 7 ran all 40 samples at every corner with no step limit,
+so the ramp10us bench now sets it and drops its 20 ns limit. Datasheet
+section 11 gives the settings to an integrator.
+
+22 Start-up at slow_cold still takes three quarters of its limit
+----------------------------------------------------------------
+
+On the 10 us ramp at slow_cold VREF rests near 0.84 V from about 10 us to
+22 us and is within 1 % of final 13.8 to 15.8 us after the ramp ends (40
+samples, ramp10us bench), against 20 us and an aim of 10 us. At -40 C the
+injector, a follower from the enable node, cannot lift VREF past about
+0.85 V, and the op-amp's bias comes from Q3, which carries little current
+at that VB, so M6's gate slews slowly until the core conducts. Both the
+injector and the bias take part in the brown-out cases of note 18, and no
+change was tried in this stage. The settling time is a row at every corner
+and sample (limit 20 us) and a stretch row at 10 us.

@@ -86,3 +86,49 @@ def test_garbled_curve_files_are_refused(tmp_path, text):
 def test_missing_curve_file_is_refused(tmp_path):
     with pytest.raises(OSError):
         noise.read_curve(tmp_path / "noise.txt")
+
+
+# -----------------------------------------------------------------------------
+# Largest sources
+# -----------------------------------------------------------------------------
+SOURCE_NAMES = ["frequency", "onoise_spectrum", "onoise_n.xa.m3.pmos", "onoise_n.xa.m3.pmos_flicker",
+                "onoise_n.xa.m3.pmos_id", "onoise_n.xb.m1.nmos", "onoise_n.xb.m1.nmos_flicker",
+                "onoise_r.xc.r1", "onoise_r.xc.r1_thermal", "inoise_spectrum"]
+
+
+def source_plot(first, second, third):
+    total = np.sqrt(first ** 2 + second ** 2 + third ** 2)
+    rows = [[1.0, 2 * total, 2 * first, 2 * first, 0.1, 2 * second, 2 * second, 2 * third, 2 * third, 9.0],
+            [10.0, total, first, first, 0.1, second, second, third, third, 9.0]]
+    return rows
+
+
+def test_device_vectors_leave_out_mechanisms():
+    assert noise.device_vectors(SOURCE_NAMES) == ["onoise_n.xa.m3.pmos", "onoise_n.xb.m1.nmos", "onoise_r.xc.r1"]
+
+
+@pytest.mark.parametrize("first, second", [(3e-7, 1e-7), (1e-7, 3e-7)])
+def test_largest_sources_ranked_at_the_frequency(first, second):
+    ranked = noise.largest_sources(SOURCE_NAMES, source_plot(first, second, 2e-7), 10, 2)
+    expected = sorted([("n.xa.m3.pmos", first), ("n.xb.m1.nmos", second), ("r.xc.r1", 2e-7)],
+                      key=lambda item: item[1], reverse=True)[:2]
+    assert [name for name, _ in ranked] == [name for name, _ in expected]
+    assert [value for _, value in ranked] == pytest.approx([value for _, value in expected])
+
+
+def test_largest_sources_refuse_a_short_sum():
+    rows = source_plot(3e-7, 1e-7, 2e-7)
+    rows[1][1] *= 1.5
+    with pytest.raises(ValueError, match="add to"):
+        noise.largest_sources(SOURCE_NAMES, rows, 10, 2)
+
+
+@pytest.mark.parametrize("names, at", [
+    (SOURCE_NAMES, 100),
+    ([name for name in SOURCE_NAMES if name != "onoise_spectrum"], 10),
+    (["frequency", "onoise_spectrum"], 10),
+])
+def test_largest_sources_refuse_an_unusable_plot(names, at):
+    rows = [row[:len(names)] for row in source_plot(3e-7, 1e-7, 2e-7)]
+    with pytest.raises(ValueError):
+        noise.largest_sources(names, rows, at, 2)

@@ -87,3 +87,54 @@ def band_rms(frequency, density, low, high):
     safe = np.where(flat, 1.0, rise)
     area = power[:-1] * points[:-1] * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
     return float(np.sqrt(np.sum(area)))
+
+
+# -----------------------------------------------------------------------------
+# Largest sources
+# -----------------------------------------------------------------------------
+# With a summary, ngspice's noise plot holds one output density a device,
+# onoise_<device>, and one a noise mechanism of it, onoise_<device>_<kind>.
+# Uncorrelated devices add in power, so their squares must sum to the total.
+SOURCE_SUM_TOLERANCE = 0.01
+
+
+def device_vectors(names):
+    """The per-device vectors among NAMES: onoise_ vectors that extend no other by a suffix."""
+    candidates = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    prefixes = set(candidates)
+    devices = []
+    for name in candidates:
+        parts = name.split("_")
+        if any("_".join(parts[:cut]) in prefixes for cut in range(2, len(parts))):
+            continue
+        if name not in devices:
+            devices.append(name)
+    return devices
+
+
+def largest_sources(names, values, at, count):
+    """The COUNT largest device densities (name, V/sqrt(Hz)) at AT Hz, checked against the total.
+
+    NAMES are the plot's vector names, VALUES its points by vectors, with the
+    frequency first and onoise_spectrum among them.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise ValueError("the noise plot's values do not match its vector names")
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise ValueError("the noise plot holds no frequency or no onoise_spectrum")
+    frequency = values[:, names.index("frequency")]
+    matches = np.flatnonzero(np.isclose(frequency, at, rtol=EDGE_TOLERANCE))
+    if matches.size != 1:
+        raise ValueError(f"the noise plot has no single point at {at:g} Hz")
+    row = values[matches[0]]
+    devices = device_vectors(names)
+    if not devices:
+        raise ValueError("the noise plot holds no device densities: was the summary asked for?")
+    densities = {name[len("onoise_"):]: float(row[names.index(name)]) for name in devices}
+    total = float(row[names.index("onoise_spectrum")])
+    power = sum(density ** 2 for density in densities.values())
+    if not total > 0 or abs(power / total ** 2 - 1) > SOURCE_SUM_TOLERANCE:
+        raise ValueError(f"the device densities add to {np.sqrt(power):.4g}, not the total {total:.4g}")
+    ranked = sorted(densities.items(), key=lambda item: item[1], reverse=True)
+    return ranked[:count]

@@ -25,7 +25,7 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulati
 # such a net no diagonal entry, and under the KLU solver a nodeset on it stops
 # the run ("KLU mode cannot create a new element"). The drawn core's joints
 # carry wiring capacitance and are named by place, so they pass.
-RESISTOR_JOINT = re.compile(r"(^|\.)(rt\d+|r4[a-c]|pull\d+|(r1|r2|r5|rl1|rl2|ra|rb|rt)_\d+)$")
+RESISTOR_JOINT = re.compile(r"(^|\.)(rt\d+|r3[a-c]|r4[a-i]|pull\d+|(r1|r2|r5|rl1|rl2|ra|rb|rt)_\d+)$")
 
 
 def nodeset_allowed(node):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# plot_core.py  Datasheet picture of the drawn core
+# plot_block.py  Datasheet picture of a drawn block
 # =============================================================================
 
 import os
@@ -9,16 +9,19 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-GDS = Path("build/gds/vref_core.gds")
-PNG = Path("doc/vref_core_layout.png")
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Layers shown: Activ, GatPoly, Metal1 to Metal5, PolyRes and pSD
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (128, 0), (14, 0)}
-WIDTH_PIXELS = 900
+LONG_SIDE_PIXELS = 700
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_block.py BLOCK")
+    block = sys.argv[1]
+    GDS = Path(f"build/gds/{block}.gds")
+    PNG = Path(f"doc/{block}_layout.png")
     if not GDS.exists():
         sys.exit(f"{GDS} is missing: run make layout first")
     view = lay.LayoutView()
@@ -40,10 +43,11 @@ def main():
     box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
     view.zoom_box(box)
 
-    height_pixels = round(WIDTH_PIXELS * box.height() / box.width())
+    scale = LONG_SIDE_PIXELS / max(box.width(), box.height())
+    width_pixels, height_pixels = round(scale * box.width()), round(scale * box.height())
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), WIDTH_PIXELS, height_pixels)
-    print(f"wrote {PNG}, {WIDTH_PIXELS} x {height_pixels} pixels, {PNG.stat().st_size // 1024} kB")
+    view.save_image(str(PNG), width_pixels, height_pixels)
+    print(f"wrote {PNG}, {width_pixels} x {height_pixels} pixels, {PNG.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
