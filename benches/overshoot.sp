@@ -39,7 +39,7 @@ rtrim0 0    trim0 1k
 
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
 cload vref 0 10p
-iload vref 0 {load}
+iload vref 0 pwl(0 0 10u {load})
 
 .save v(vref) v(vdd)
 + v(xdut.xloop.xcore.q1c) v(xdut.xloop.e)
@@ -110,7 +110,10 @@ set vces = ( $vces $&vce1m_q1 $&vce1m_q2 $&vce1m_q3 $&vce1m_qc )
 
 * 1 ms ramp with the 1 uA load that VREF may drive. With a smaller output
 * current limit the op-amp wound up on the starved limit, and VREF peaked
-* 21.7 % above final at slow_cold.
+* 21.7 % above final at slow_cold. The load comes on over the first 10 us,
+* as a load powered from the same supply would: drawn at 0 V of supply, it
+* pulled VREF below ground and the drawn op-amp's junctions then left the
+* first operating point without a solution at slow_cold.
 alterparam load = 1u
 reset
 tran 1u 1.3m 0 0.2u

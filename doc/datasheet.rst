@@ -225,10 +225,34 @@ The noise, line and load rows are the figures that a reference's datasheet
 carries, each from a bench of its own at every corner. The noise figures are
 from ngspice's .noise analysis on the held operating point of the whole
 macro, because ngspice's devices make no noise in a transient. The density
-at 10 Hz and the rms noise from 0.1 to 10 Hz miss their stretch bounds at
-every corner. In a scratch .noise run at typ, 62 % of the noise power at
-10 Hz was the flicker noise of the op-amp's load mirror (M3 and M4). The
-design was not changed for a stretch row.
+at 10 Hz meets its stretch bound at typ, and the rms noise from 0.1 to
+10 Hz misses it at every corner (design failures, note 19). The five
+largest sources of the output noise at 10 Hz at typ are listed below
+(noise bench, RUN_NOISE); the load mirror is drawn as four halves, and
+together its halves give about 500 nV/rtHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Device
+     - Function
+     - nV/rtHz at 10 Hz
+   * - vref_curv XMD
+     - reference unit of the ec mirror (Iconst into Qc)
+     - 279.3
+   * - vref_opamp M3, first half
+     - load mirror, d1 side
+     - 250.0
+   * - vref_opamp M3, second half
+     - load mirror, d1 side
+     - 250.0
+   * - vref_opamp M4, first half
+     - load mirror, diode side
+     - 249.5
+   * - vref_opamp M4, second half
+     - load mirror, diode side
+     - 249.5
 
 6 Typical characteristics
 -------------------------
@@ -606,23 +630,35 @@ needed, and a chip's own simulation of the macro needs the same.
 12 Open items
 -------------
 
-The sign-off's pending list is empty, and the last line of `signoff run` is
-SIGNOFF PASS on both configurations (signoff/vref.toml and
-signoff/vref_core.toml, CI run of commit 1e6683f). The stretch rows below
-are printed as missed and gate nothing.
+The open items of the sign-off stand in ``signoff/pending`` and are listed
+below with the stretch rows that miss their bounds (RUN_OPEN).
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
-   * - Stretch row
+   * - Item
      - State
-   * - Noise density at 10 Hz, rms noise from 0.1 to 10 Hz
-     - 1.29 uV/rtHz and 9.98 uV at typ, against 1 uV/rtHz and 5 uV, mostly
-       the flicker noise of the op-amp's load mirror (design failures,
-       note 15).
+   * - Supply dips to 0 to 1.0 V with 1 us edges, held 2 us
+     - VREF peaks up to PEAK_FS above its value before the dip
+       (brownout_fast_short_peak, pending). Every other dip of the grid,
+       and every 10 us and 1 us ramp, stays under 5 %. Five attempts are
+       recorded (design failures, note 18).
+   * - Curvature branch extracted in the whole circuit's rows
+     - Its drawn dummy ring, extracted as 36 npn13G2 of Nx=1 with every
+       terminal on VSS, keeps the DC operating points of the code sweep,
+       the trim bench and the model bench from converging, so those rows
+       simulate the branch from its schematic. Its own configuration
+       simulates it extracted.
+   * - Noise from 0.1 to 10 Hz (stretch)
+     - NOISE_BAND at typ against 5 uV; three attempts are recorded
+       (design failures, note 19).
+   * - Start-up time at slow_cold (stretch)
+     - 13.8 to 15.8 us after the ramp's end against an aim of 10 us
+       (design failures, note 22).
+   * - Macro
+     - The blocks are drawn and checked one by one; they are not yet
+       assembled, extracted whole or given their abstract view.
 
-The blocks other than the core are simulated from their schematics with
-estimated wire loads, and their area is an estimate (section 9). The
-on-chip trim-search sequencer that the tester will drive is not part of
+The on-chip trim-search sequencer that the tester will drive is not part of
 this macro yet.

@@ -450,11 +450,12 @@ that builds it covers each with a test.
 8 Open items
 ------------
 
-The sign-off's pending list is empty, and both configurations end in
-SIGNOFF PASS (CI run of commit 1e6683f). The row overshoot_dip_fast_edge,
-open after stage 2, is met since the op-amp's output current limit of
-section 5. The stretch rows of output noise at 10 Hz
-and from 0.1 to 10 Hz miss their bounds (failure note 15); they gate
-nothing. The whole circuit's DC solution is fragile in ngspice, so the
-small-signal benches hold their operating points from a power-up (failure
-note 11).
+The pending list holds the brown-out cases of T1 that stay open (dips to
+0 to 1.0 V with 1 us edges held 2 us) and the curvature branch's extraction
+in the whole circuit's rows (datasheet section 12); the assembled macro's
+configuration stands open until the macro is built. Every other
+configuration ends in SIGNOFF PASS (RUN_OPEN). The stretch rows of noise
+from 0.1 to 10 Hz and of the start-up time miss their bounds (failure notes
+19 and 22); they gate nothing. The whole circuit's DC solution is fragile in
+ngspice, so the small-signal benches hold their operating points from a
+power-up (failure note 11).

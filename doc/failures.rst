@@ -371,7 +371,7 @@ stretch bounds of 1000 nV/rtHz at 10 Hz and 5 uV from 0.1 to 10 Hz.
      - Built
    * - 1 Load mirror M3 and M4 from 16 by 4 um to 32 by 8 um
      - 939
-     - ATTEMPT1_BAND
+     - 6.88
      - yes
    * - 2 As 1, with the compensation sinks, the Iconst OTA, its PMOS copy
        and the ec mirror at four times their gate area
@@ -379,8 +379,8 @@ stretch bounds of 1000 nV/rtHz at 10 Hz and 5 uV from 0.1 to 10 Hz.
      - 5.62
      - no
    * - 3 As 2, with the core's input pair at four times its gate area
-     - ATTEMPT3_10HZ
-     - ATTEMPT3_BAND
+     - 666
+     - 5.04
      - no
 
 The load mirror keeps its VSG at twice the width and length. The phase

@@ -37,10 +37,12 @@ CELSIUS = 27
 CORNER_STATES = {"slow_cold": -40, "typ": 27, "fast_hot": 125}
 CORNER_OUTPUT = ROOT / "benches/nodeset_corners.inc"
 
-# Device internals and thermal nodes are left to the solver. The trim
+# Device internals and thermal nodes are left to the solver, and so are the
+# inner nodes of the schematics' capacitors (xcc.1), which a drawn block's
+# extracted netlist does not have. The trim
 # decoder's nets are kept at mid code: without them the operating point
 # needs the slow transient fallback even at mid code.
-SKIPPED = (".dt", ".s1", ".t")
+SKIPPED = (".dt", ".s1", ".t", ".1")
 
 # Inside the core only the nets that the drawn core labels are kept. The
 # extracted core names its resistor chains' inner nets by place, and a nodeset

@@ -25,10 +25,11 @@ def test_pins_hold_every_free_node():
 
 
 def test_guesses_name_every_held_node_at_its_voltage():
-    text = settled.guesses({"vref": 1.06, "supply": 3.3, "q.x1#base": 0.7, "vb": 0.98}, {"supply"})
+    text = settled.guesses({"vref": 1.06, "supply": 3.3, "q.x1#base": 0.7, "vb": 0.98,
+                            "xdut.xloop.xcurv.r4d": 0.1}, {"supply"})
     assert ".nodeset v(vref)=1.06" in text
     assert ".nodeset v(vb)=0.98" in text
-    assert "supply" not in text and "#" not in text
+    assert "supply" not in text and "#" not in text and "r4d" not in text
 
 
 def test_pins_refuse_an_empty_state():

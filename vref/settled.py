@@ -110,9 +110,10 @@ def pins(nodes, driven):
 
 
 def guesses(nodes, driven):
-    """Nodesets of the held nodes at their settled voltages."""
+    """Nodesets of the held nodes at their settled voltages, resistor joints left out."""
     lines = ["* Held nodes as the first guess of each operating point, written by vref.settled"]
-    lines += [f".nodeset v({node})={nodes[node]:.10g}" for node in nodes if "#" not in node and node not in driven]
+    lines += [f".nodeset v({node})={nodes[node]:.10g}" for node in nodes
+              if spicerun.nodeset_allowed(node) and node not in driven]
     return "\n".join(lines) + "\n"
 
 

@@ -10,9 +10,13 @@ fit of the bench vbe_fit gives (the card's lower SiGe gap puts it well below
 the textbook 1.2 V).
 
 All blocks are built as transistors from the kit's devices (npn13G2,
-sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The core (vref_core,
-with the op-amp's input pair) is drawn, and every row is simulated with the
-core extracted from its layout and the other blocks from their schematics.
+sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and every block is drawn
+by its own script from the kit's PCells. Each block's configuration checks
+it in DRC and LVS and simulates the whole circuit with that block
+extracted. The rows of the whole circuit simulate every drawn block
+extracted but the curvature branch, which stays on its schematic there
+until its dummy ring is redrawn (section 2). The blocks are not yet
+assembled into the placed macro.
 
 ## 1 Block diagram
 
@@ -21,8 +25,9 @@ the trim ladder sets the collector-current ratio and so only the PTAT term,
 and the curvature branch adds (R2/R3) VT ln(T/T0) to VB. The op-amp's
 Miller capacitor returns to its first stage through a common gate held from
 ground, so the supply does not couple into VREF through it, and a headroom
-limiter turns the second stage off while the core lacks headroom at low VDD,
-which keeps VREF from overshooting during power-up. A current limit in the
+limiter turns the second stage off while the core lacks headroom at low VDD
+or while VREF is still low, which keeps VREF from overshooting during
+power-up and after most supply dips. A current limit in the
 second stage's source keeps it from driving VREF up while the core's error
 lags a fast supply edge.
 
@@ -112,16 +117,32 @@ and the ec mirror drawn 1:3, which moves the model bench's mirror ratio to
 3.0 and its curvature mismatch to 29.4 to 30.0 % at the three corners
 (curvature_current_match).
 
-## 3 Drawn core
+## 3 Drawn blocks
 
-The core is drawn by `layout/vref_core.py`, which places the kit's own
-PCells from the SG13_dev library one at a time and wires them. The npn
-array holds Q1 (64 units), Q2 (128 units of Nx = 4) and Q3 (8 units) in 23
-rows, with Q1 and Q2 in separate rows mirrored about the Q3 row, so that
-their centroids coincide at (63.65, 78.21) um. A ring of dummy npns and a
-substrate-tie ring surround it. Each ratio resistor is a chain of straight
-rppd segments of one width, interdigitated with its partner and with dummy
-segments at the ends, as listed below.
+Every block is drawn by its own short script under `layout/`, which places
+the kit's PCells from the SG13_dev library one at a time and wires them by
+hand-placed routes; `layout/kit.py` holds the few helpers that the scripts
+share (a PCell, a wire, a via, a label). The blocks, their matching and
+their drawn sizes are listed below; the areas are the sign-off's
+BLOCK.area_um2 figures from each block's configuration (CI_RUN).
+
+| Block | Matching and placement | Size (um) | Area (um2) |
+|---|---|---|---|
+| vref_core | Q1 and Q2 in common centroid about the Q3 row, dummy npn ring, interdigitated resistor chains with dummies, ABBA input pair | 204.0 by 285.4 | 58,220 |
+| vref_opamp | load mirror as an ABBA row, common gates side by side, compensation sinks in one row (1 2 2 1 1 2), Cc and Cd over the devices | 116.0 by 144.0 | 16,704 |
+| vref_curv | Qc's 64 units in an 8 by 8 array with a dummy ring, R3 and R4 as equal segments with dummies, ec mirror in one row (O O D O O) | 133.8 by 115.7 | 15,481 |
+| vref_bias | Q3 mirror as one PMOS row with dummies, rhigh trickle as 72 straight segments | 50.0 by 119.9 | 5,996 |
+| vref_trim | 31 graded segments in ladder order in one row with dummies, each switch over the taps it selects, bit buffers at the pins | 188.7 by 23.4 | 4,413 |
+| vref_startup | rhigh pull-up as 28 straight segments, detector and injector under VREF's entry | 24.6 by 104.4 | 2,568 |
+
+The blocks add up to 103,382 um2 (0.103 mm2) against the 0.11 mm2 budget of
+the drawn macro, whose ring and routes come with its assembly.
+
+The core's npn array holds Q1 (64 units), Q2 (128 units of Nx = 4) and Q3
+(8 units) in 23 rows, with Q1 and Q2 in separate rows mirrored about the Q3
+row, so that their centroids coincide at (63.65, 78.21) um. Each ratio
+resistor is a chain of straight rppd segments of one width, interdigitated
+with its partner and with dummy segments at the ends, as listed below.
 
 | Resistors | Segments | Segment (w by l) |
 |---|---|---|
@@ -130,23 +151,17 @@ segments at the ends, as listed below.
 | Ra with Rb and Rt | 5, 75 and 24 | 2 by 19.85 um |
 | R5 | 16 | 1 by 65.37 um |
 
-The op-amp's input pair is drawn as its ABBA quad inside the core, and the
-cascodes MC1 to MC3 beside the array. Every port is labelled on metal in the
-top cell.
-
 ![Drawn core](doc/vref_core_layout.png)
 
-The core measures 204.0 by 285.4 um, an area (vref_core.area_um2) of
-58,220 um2, with 3230.6 fF of extracted wiring capacitance (DRC clean, LVS
-matched, from `signoff run signoff/vref_core.toml` of the CI run above). Beside the kit's
-DRC deck, the project measures two of the kit's rules itself on the built
-core ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25),
-with `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of
-a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
-lines. On the core it reports 0 violations in 6 checks, with 287 N+ areas
-measured for LU.b; there is no TopMetal2 and no metal line wider than 10 um,
-so those rules have nothing to judge. Its tests build small layouts with a
-known answer.
+![Drawn op-amp](doc/vref_opamp_layout.png)
+
+The other blocks' pictures are in the datasheet. Beside the kit's DRC deck,
+the project measures two of the kit's rules itself on every drawn block
+("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25), with
+`vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of a
+substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
+lines. It reports no violation on any block (KIT_RULES_RUN). Its tests build
+small layouts with a known answer.
 
 ## 4 Model
 
@@ -171,11 +186,11 @@ The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job at typical: the fit and VR0, VREF at mid code, the trim and the temperature curve after trim, supply current and loop margins, each with its rows, on the extracted core |
-| `make layout` | draws the core from the kit's PCells into `build/gds/vref_core.gds` (`layout/vref_core.py`) |
-| `make kit-rules` | the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core |
-| `make test` | the pytest tests of the Python package, the kit-rule measurement, then `signoff run` on each configuration in `signoff/` |
-| `make plots` | redraws the datasheet's plots in `doc/` from the run folders of the last `make signoff` (`scripts/plots.py`), and the layout picture from the GDS |
+| `make` | the main job at typical: the fit and VR0, VREF at mid code, the trim and the temperature curve after trim, supply current and loop margins, each with its rows, on the extracted blocks |
+| `make layout` | draws every block from the kit's PCells into `build/gds/BLOCK.gds` (`layout/BLOCK.py`) |
+| `make kit-rules` | the project's own measurement of LU.b and the wide-metal spacing rules on every drawn block |
+| `make test` | the pytest tests of the Python package, the kit-rule measurement, then `signoff run` on each configuration in `signoff/` (`scripts/signoff_all.sh`: the whole circuit's configuration in the background, the block configurations one after another beside it, every log printed) |
+| `make plots` | redraws the datasheet's plots in `doc/` from the run folders of the last `make signoff` (`scripts/plots.py`), and the layout pictures from the GDS |
 | `make datasheet-tables` | rewrites `doc/characteristics.rst` and `doc/model_terms.rst` from the same run folders |
 | `make sweeps` | runs the model bench at each corner, then the model over every code, -40 to 125 C in 1 C steps and 3.0, 3.3 and 3.6 V, into `doc/model_sweeps.rst` (about 2 min, not in CI) |
 | `make nodeset` | rewrites the generated nodesets in `benches/` |
@@ -195,11 +210,11 @@ The repository is laid out as follows.
 |---|---|
 | `spice/` | one block a file, the generated npn array and its generator |
 | `benches/` | ngspice decks and the Python command benches, generated nodesets |
-| `layout/` | the core's layout script and its plot |
+| `layout/` | one layout script a block, their shared drawing helpers (`kit.py`) and the plot of a drawn block |
 | `benches/blocks/` | block testbenches, run by `scripts/run_deck.py` |
-| `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches, the model's fits and runs, the noise and regulation measurements and the kit-rule measurement |
+| `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches, the model's fits and runs, the noise, noise-source and regulation measurements and the kit-rule measurement |
 | `model/` | the real-number SystemVerilog model, its sweep testbench and its self-checking testbench |
-| `scripts/` | the plot, table, model-term and sweep generators of the documents |
+| `scripts/` | the plot, table, model-term and sweep generators of the documents, and the sign-off run of every configuration |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
 | `doc/` | the datasheet and its generated tables, the production trim, the model sweeps, the design review, the crossing runs and the design failures |
