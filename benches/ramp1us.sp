@@ -32,7 +32,10 @@ cload vref 0 10p
 * Figures
 * -----------------------------------------------------------------------------
 * The final value is the mean over 50 to 60 us; the error is taken 20 us
-* after the ramp ends.
+* after the ramp ends. trtol=1, as in the 10 us ramp: with ngspice's default
+* the slow_cold run stopped 0.21 us into the ramp with a time step too small
+* in a Q1 unit, before any node of the macro is up.
+.option trtol=1
 .control
 tran 0.1u 60u 0 0.1u
 meas tran final_v avg v(vref) from=50u to=60u

@@ -17,15 +17,16 @@ voltage VR0 of the kit's npn13G2, 1.06385 V at the typical corner.
 
 Every block is built from the kit's devices (npn13G2, sg13_hv_nmos,
 sg13_hv_pmos, rppd, rhigh and cap_cmim), and no ideal element appears in the
-macro. The core (Brokaw pair, ratio resistors, cascodes and the op-amp's
-input pair) is drawn from the kit's parameterised cells. A real-number
-SystemVerilog model serves the chip's own simulations.
+macro. Every block is drawn from the kit's parameterised cells by its own
+script; the blocks are not yet assembled into the placed macro. A
+real-number SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit 1e6683f (section 5 names it again at each
-table). Each figure simulates the core extracted from its layout
-(capacitance only) with the other blocks as schematics and estimated wire
-loads between blocks, unless it is marked as a model or block-run figure.
+made on a clean clone of commit 8ea1ecb (section 5 names it again at each
+table). Each figure simulates the drawn blocks extracted from their layouts
+(capacitance only), with estimated wire loads between blocks; in the whole
+circuit's rows the curvature branch is simulated from its schematic
+(section 12). Model and block-run figures are marked as such.
 
 2 Design
 --------
@@ -213,11 +214,13 @@ The tables give every row of the specification and of the project with its
 limit, its typical value, its worst value over the corners and samples, and
 where the worst lies. The typical value is that of the typ corner, or the
 median of its 40 samples, and is blank for a row that does not run at typ
-or that is a statistic over the samples. The status names where the figure comes from:
-"extracted core" for the whole macro on transistors with the core extracted,
-"block runs" for figures fitted to single blocks, and "model against
-extracted core" for the model's agreement. A stretch row is printed and
-gates nothing.
+or that is a statistic over the samples. The status names the netlist
+that the figure comes from. The whole circuit's rows simulate every drawn
+block extracted but the curvature branch, which stays on its schematic
+there (section 12), and each block's configuration simulates the whole
+circuit with that block extracted. "Block run" marks figures fitted to
+single blocks, and "model against the transistors" the model's agreement.
+A stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
 
@@ -228,7 +231,7 @@ macro, because ngspice's devices make no noise in a transient. The density
 at 10 Hz meets its stretch bound at typ, and the rms noise from 0.1 to
 10 Hz misses it at every corner (design failures, note 19). The five
 largest sources of the output noise at 10 Hz at typ are listed below
-(noise bench, RUN_NOISE); the load mirror is drawn as four halves, and
+(noise bench, CI run of commit 8ea1ecb); the load mirror is drawn as four halves, and
 together its halves give about 500 nV/rtHz.
 
 .. list-table::
@@ -396,7 +399,7 @@ ABBA quad in the core. The matching of the other blocks is listed below.
 
 Every block is clean in DRC and matches its schematic in LVS in its own
 configuration, and the project's own measurement of LU.b and the wide-metal
-spacing (``make kit-rules``) finds no violation in any of them (RUN_LAYOUT).
+spacing (``make kit-rules``) finds no violation in any of them (CI run of commit 8ea1ecb).
 The drawn areas are listed below.
 
 .. list-table::
@@ -631,7 +634,7 @@ needed, and a chip's own simulation of the macro needs the same.
 -------------
 
 The open items of the sign-off stand in ``signoff/pending`` and are listed
-below with the stretch rows that miss their bounds (RUN_OPEN).
+below with the stretch rows that miss their bounds (CI run of commit 8ea1ecb).
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +643,7 @@ below with the stretch rows that miss their bounds (RUN_OPEN).
    * - Item
      - State
    * - Supply dips to 0 to 1.0 V with 1 us edges, held 2 us
-     - VREF peaks up to PEAK_FS above its value before the dip
+     - VREF peaks up to 92.7 % (typ) above its value before the dip
        (brownout_fast_short_peak, pending). Every other dip of the grid,
        and every 10 us and 1 us ramp, stays under 5 %. Five attempts are
        recorded (design failures, note 18).
@@ -651,7 +654,7 @@ below with the stretch rows that miss their bounds (RUN_OPEN).
        simulate the branch from its schematic. Its own configuration
        simulates it extracted.
    * - Noise from 0.1 to 10 Hz (stretch)
-     - NOISE_BAND at typ against 5 uV; three attempts are recorded
+     - 6.88 uV at typ against 5 uV; three attempts are recorded
        (design failures, note 19).
    * - Start-up time at slow_cold (stretch)
      - 13.8 to 15.8 us after the ramp's end against an aim of 10 us

@@ -452,9 +452,10 @@ that builds it covers each with a test.
 
 The pending list holds the brown-out cases of T1 that stay open (dips to
 0 to 1.0 V with 1 us edges held 2 us) and the curvature branch's extraction
-in the whole circuit's rows (datasheet section 12); the assembled macro's
-configuration stands open until the macro is built. Every other
-configuration ends in SIGNOFF PASS (RUN_OPEN). The stretch rows of noise
+in the whole circuit's rows (datasheet section 12), so signoff/vref.toml
+ends in SIGNOFF OPEN; the assembled macro's configuration stands open until
+the macro is built. The core's and every other block's configuration end in
+SIGNOFF PASS (CI run of commit 8ea1ecb). The stretch rows of noise
 from 0.1 to 10 Hz and of the start-up time miss their bounds (failure notes
 19 and 22); they gate nothing. The whole circuit's DC solution is fragile in
 ngspice, so the small-signal benches hold their operating points from a

@@ -310,13 +310,14 @@ Two devices were added to the op-amp. A diode-connected NMOS (MVC, 2 by 2
 um) from vcg to VREF keeps vcg within one threshold of VREF, and a series
 NMOS on VREF (MLO, 4 by 1 um) keeps the limiter on until VREF is above
 about 0.6 V, below the start-up release at every corner. Every dip held
-100 us, and every dip with 10 us edges, then stays under 3 % at the three
-corners (brownout benches). The load mirror's size change of note 19 came
-with them.
+100 us, and every dip with 10 us edges, then stays under 5 % at the three
+corners, at most 4.3 % (brownout_fast_long_peak at fast_hot, CI run of
+commit 8ea1ecb). The load mirror's size change of note 19 came with them.
 
 Dips to 0 to 1.0 V with 1 us edges held only 2 us still overshoot, up to
-121 % at typ, 101 % at slow_cold and 82 % at fast_hot (scratch runs of the
-schematic). VREF has not decayed in 2 us, so the gate on VREF does not
+121 % at typ, 101 % at slow_cold and 82 % at fast_hot in scratch runs of the
+schematics, and 92.7 %, 77.0 % and 67.2 % with the blocks extracted
+(brownout_fast_short_peak, CI run of commit 8ea1ecb). VREF has not decayed in 2 us, so the gate on VREF does not
 hold the limiter, and vcg again leads. The attempts are listed below.
 
 .. list-table::
@@ -430,3 +431,19 @@ at that VB, so M6's gate slews slowly until the core conducts. Both the
 injector and the bias take part in the brown-out cases of note 18, and no
 change was tried in this stage. The settling time is a row at every corner
 and sample (limit 20 us) and a stretch row at 10 us.
+
+23 No operating point with the curvature branch extracted
+---------------------------------------------------------
+
+With every block extracted, the DC operating points of the code sweep, the
+trim bench and the model bench failed at typ: Newton, gmin stepping, source
+stepping and the transient fallback all stopped, even from nodesets of
+every node of a settled power-up of the same netlists. The core with any
+one other block extracted converged, but the core with the curvature branch
+did not. The branch's drawn dummy ring extracts as 36 npn13G2 of Nx=1 with
+every terminal on vss; with those instances removed from a copy of the
+netlist, or given Nx=4, the operating point converged in 0.7 s, and giving
+every npn selft=0 did not help. The core's own dummies extract as Nx=4
+only. The whole circuit's rows therefore simulate the curvature branch from
+its schematic, the branch's own configuration simulates it extracted, and
+the item stands in the pending list until the ring is redrawn.

@@ -18,10 +18,16 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ("vref", "vref_core")
+CONFIGURATIONS = ("vref", "vref_core", "vref_opamp", "vref_trim", "vref_curv", "vref_bias", "vref_startup")
+
+# The netlists that each configuration's rows simulate
+NETLISTS = {"vref": "extracted blocks, curvature branch on its schematic",
+            "vref_core": "extracted core", "vref_opamp": "extracted op-amp",
+            "vref_trim": "extracted trim ladder", "vref_curv": "extracted curvature branch",
+            "vref_bias": "extracted bias block", "vref_startup": "extracted start-up circuit"}
 
 # Figures that are not simulations of the whole macro on transistors
-MODEL_FIGURES = {"model.max_error_mv": "model against extracted core"}
+MODEL_FIGURES = {"model.max_error_mv": "model against the transistors"}
 BLOCK_FIGURES = ("vbe_fit.",)
 
 
@@ -90,12 +96,12 @@ def number(value):
     return "" if value is None else f"{value:.5g}"
 
 
-def source(figure):
+def source(figure, configuration="vref"):
     if figure in MODEL_FIGURES:
         return MODEL_FIGURES[figure]
     if figure.startswith(BLOCK_FIGURES):
         return "block run"
-    return "extracted core"
+    return NETLISTS[configuration]
 
 
 def rst_table(title, rows):
@@ -127,7 +133,7 @@ def build(run_root, record):
                 raise TableError(f"{spec / 'table.md'}: row '{line['Row']}' where '{row['name']}' was expected")
             status = line["Status"].replace(" on the schematic", "")
             cells = [line["Row"], line["Limit"], number(typical(values.get(row["name"], []))), line["Worst"],
-                     line["Unit"], line["Where"], f"{status}, {source(row['figure'])}"]
+                     line["Unit"], line["Where"], f"{status}, {source(row['figure'], configuration)}"]
             (specification if row["name"] in locked else project).append(cells)
 
     text = [

@@ -52,7 +52,7 @@ The blocks are one file each under `spice/`, with their ports as follows.
 |---|---|---|
 | vref_core | Q1, Q2, Q3 (generated array), cascodes, R1, R2, R5, RL1, RL2, Ra, Rb and Rt as chains of unit rppd segments, op-amp input pair; drawn | vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c |
 | vref_pair | op-amp input pair, instanced in the core | g1 g2 tail d1 d2 vss |
-| vref_opamp | tail, load mirror, second stage with its current limit, current-buffer compensation (18 pF and 4 pF), headroom limiter | vdd vss tail d1 d2 out nbias q3c |
+| vref_opamp | tail, load mirror, second stage with its current limit, current-buffer compensation (18 pF and 4 pF) with its bias clamped to VREF, headroom limiter gated by VREF | vdd vss tail d1 d2 out nbias q3c |
 | vref_trim | graded 31-segment ladder, 5-level switch tree, bit buffers | vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 |
 | vref_curv | Qc, R3, R4, Iconst OTA and follower, ec mirror | vdd vss vref vb e vcas vt nbias ota_out fgate |
 | vref_bias | mirror of Q3's PTAT current, nbias, rhigh trickle, VCAS replica | vdd vss vref vcas q3c nbias |
@@ -124,7 +124,7 @@ the kit's PCells from the SG13_dev library one at a time and wires them by
 hand-placed routes; `layout/kit.py` holds the few helpers that the scripts
 share (a PCell, a wire, a via, a label). The blocks, their matching and
 their drawn sizes are listed below; the areas are the sign-off's
-BLOCK.area_um2 figures from each block's configuration (CI_RUN).
+BLOCK.area_um2 figures from each block's configuration (CI run of commit 8ea1ecb).
 
 | Block | Matching and placement | Size (um) | Area (um2) |
 |---|---|---|---|
@@ -160,7 +160,7 @@ the project measures two of the kit's rules itself on every drawn block
 ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25), with
 `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of a
 substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
-lines. It reports no violation on any block (KIT_RULES_RUN). Its tests build
+lines. It reports no violation on any block (CI run of commit 8ea1ecb). Its tests build
 small layouts with a known answer.
 
 ## 4 Model
