@@ -22,7 +22,7 @@ script; the blocks are not yet assembled into the placed macro. A
 real-number SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit 8ea1ecb (section 5 names it again at each
+made on a clean clone of commit 1b23461 (section 5 names it again at each
 table). Each figure simulates the drawn blocks extracted from their layouts
 (capacitance only), with estimated wire loads between blocks; in the whole
 circuit's rows the curvature branch is simulated from its schematic
@@ -228,10 +228,11 @@ The noise, line and load rows are the figures that a reference's datasheet
 carries, each from a bench of its own at every corner. The noise figures are
 from ngspice's .noise analysis on the held operating point of the whole
 macro, because ngspice's devices make no noise in a transient. The density
-at 10 Hz meets its stretch bound at typ, and the rms noise from 0.1 to
-10 Hz misses it at every corner (design failures, note 19). The five
+at 10 Hz meets its stretch bound at typ and slow_cold and misses it at
+fast_hot (1171 nV/rtHz), and the rms noise from 0.1 to 10 Hz misses its
+bound at every corner (design failures, note 19). The five
 largest sources of the output noise at 10 Hz at typ are listed below
-(noise bench, CI run of commit 8ea1ecb); the load mirror is drawn as four halves, and
+(noise bench, CI run of commit 1b23461); the load mirror is drawn as four halves, and
 together its halves give about 500 nV/rtHz.
 
 .. list-table::
@@ -291,7 +292,7 @@ The bench vbe_fit sweeps one npn13G2 (Nx = 1) at Q1's PTAT current from -40
 to 125 C and fits equation (8) of "Expression for the Temperature Dependence
 of the Bandgap Voltage of Silicon", section 4, with the curved VG(T) of its
 section 3 (VG(0) = 1.17323 V, A = 0.049 V, B = 0.567, Tr = 300 K). The
-results at each corner are listed below (signoff run of commit 1e6683f).
+results at each corner are listed below (signoff run of commit 1b23461).
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +400,7 @@ ABBA quad in the core. The matching of the other blocks is listed below.
 
 Every block is clean in DRC and matches its schematic in LVS in its own
 configuration, and the project's own measurement of LU.b and the wide-metal
-spacing (``make kit-rules``) finds no violation in any of them (CI run of commit 8ea1ecb).
+spacing (``make kit-rules``) finds no violation in any of them (CI run of commit 1b23461).
 The drawn areas are listed below.
 
 .. list-table::
@@ -503,7 +504,7 @@ The bench then runs the model in Icarus and the whole macro on transistors
 at mid code from -40 to 125 C in 5 C steps and at 27 C, at the corner's
 supply. The largest difference is the row model_agreement (section 5), and
 the errors at the ends of the range and at 27 C are listed below (signoff
-run of commit 1e6683f).
+run of commit 1b23461).
 
 .. list-table::
    :header-rows: 1
@@ -514,21 +515,21 @@ run of commit 1e6683f).
      - slow_cold
      - fast_hot
    * - At -40 C
-     - -0.319
-     - -0.312
-     - -0.321
+     - -0.309
+     - -0.303
+     - -0.309
    * - At 27 C
-     - -0.302
-     - -0.312
-     - -0.296
+     - -0.276
+     - -0.289
+     - -0.268
    * - At 125 C
-     - 0.056
-     - 0.106
-     - -0.033
+     - 0.126
+     - 0.168
+     - 0.050
    * - Largest, -40 to 125 C
-     - 0.319
-     - 0.313
-     - 0.321
+     - 0.309
+     - 0.303
+     - 0.309
 
 The fitted parameters that the bench prints are listed below for the same
 run.
@@ -558,9 +559,9 @@ run.
      - 29.15
      - 29.15
    * - Line sensitivity S (uV/V)
-     - -27.6
-     - -30.1
-     - 26.3
+     - -27.4
+     - -30.2
+     - 26.0
 
 Each term's share at typ is shown below.
 
@@ -634,7 +635,7 @@ needed, and a chip's own simulation of the macro needs the same.
 -------------
 
 The open items of the sign-off stand in ``signoff/pending`` and are listed
-below with the stretch rows that miss their bounds (CI run of commit 8ea1ecb).
+below with the stretch rows that miss their bounds (CI run of commit 1b23461).
 
 .. list-table::
    :header-rows: 1
@@ -657,7 +658,7 @@ below with the stretch rows that miss their bounds (CI run of commit 8ea1ecb).
      - 6.88 uV at typ against 5 uV; three attempts are recorded
        (design failures, note 19).
    * - Start-up time at slow_cold (stretch)
-     - 13.8 to 15.8 us after the ramp's end against an aim of 10 us
+     - 13.6 to 15.5 us after the ramp's end against an aim of 10 us
        (design failures, note 22).
    * - Macro
      - The blocks are drawn and checked one by one; they are not yet

@@ -455,7 +455,7 @@ The pending list holds the brown-out cases of T1 that stay open (dips to
 in the whole circuit's rows (datasheet section 12), so signoff/vref.toml
 ends in SIGNOFF OPEN; the assembled macro's configuration stands open until
 the macro is built. The core's and every other block's configuration end in
-SIGNOFF PASS (CI run of commit 8ea1ecb). The stretch rows of noise
+SIGNOFF PASS (CI run of commit 1b23461). The stretch rows of noise
 from 0.1 to 10 Hz and of the start-up time miss their bounds (failure notes
 19 and 22); they gate nothing. The whole circuit's DC solution is fragile in
 ngspice, so the small-signal benches hold their operating points from a

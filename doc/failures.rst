@@ -312,12 +312,12 @@ NMOS on VREF (MLO, 4 by 1 um) keeps the limiter on until VREF is above
 about 0.6 V, below the start-up release at every corner. Every dip held
 100 us, and every dip with 10 us edges, then stays under 5 % at the three
 corners, at most 4.3 % (brownout_fast_long_peak at fast_hot, CI run of
-commit 8ea1ecb). The load mirror's size change of note 19 came with them.
+commit 1b23461). The load mirror's size change of note 19 came with them.
 
 Dips to 0 to 1.0 V with 1 us edges held only 2 us still overshoot, up to
 121 % at typ, 101 % at slow_cold and 82 % at fast_hot in scratch runs of the
 schematics, and 92.7 %, 77.0 % and 67.2 % with the blocks extracted
-(brownout_fast_short_peak, CI run of commit 8ea1ecb). VREF has not decayed in 2 us, so the gate on VREF does not
+(brownout_fast_short_peak, CI run of commit 1b23461). VREF has not decayed in 2 us, so the gate on VREF does not
 hold the limiter, and vcg again leads. The attempts are listed below.
 
 .. list-table::
@@ -389,8 +389,10 @@ margin at typ was 70.6 degrees with it (loop bench, op-amp on its
 schematic, the other blocks drawn), against 75.6 degrees in the CI run of
 commit 1e6683f, where only the core was drawn. Attempt 2 and 3 were estimates on edited
 copies of the simulated netlist and were not built, because each costs
-area and the input pair is part of the drawn core. The density at 10 Hz
-meets its bound at typ with attempt 1; the band misses at every corner.
+area and the input pair is part of the drawn core. With attempt 1 the
+density at 10 Hz meets its bound at typ and slow_cold and misses it at
+fast_hot (1171 nV/rtHz), and the band misses at every corner (5.77 to
+8.62 uV, CI run of commit 1b23461).
 
 20 Noise bench past its time limit with every block drawn
 ---------------------------------------------------------
@@ -423,7 +425,7 @@ section 11 gives the settings to an integrator.
 ----------------------------------------------------------------
 
 On the 10 us ramp at slow_cold VREF rests near 0.84 V from about 10 us to
-22 us and is within 1 % of final 13.8 to 15.8 us after the ramp ends (40
+22 us and is within 1 % of final 13.6 to 15.5 us after the ramp ends (40
 samples, ramp10us bench), against 20 us and an aim of 10 us. At -40 C the
 injector, a follower from the enable node, cannot lift VREF past about
 0.85 V, and the op-amp's bias comes from Q3, which carries little current

@@ -75,47 +75,68 @@ The datasheet (`doc/datasheet.rst`) gives every row of the specification and
 of the project with its limit, typical and worst value, the pins, the
 operating conditions, the fit, the trim, the area and the model. Its
 figures, and those below, are from the `signoff run` on each configuration
-that `.ci/run` made on a clean clone of commit 1e6683f with an empty HOME,
+that `.ci/run` made on a clean clone of commit 1b23461 with an empty HOME,
 at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
 -40 C, wcs passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40
-fixed-seed mismatch samples per corner where a row names samples. Every
-figure simulates the core extracted from its layout (capacitance only) with
-the other blocks as schematics and estimated wire loads between blocks; the
-sign-off writes "on the schematic" for such figures because the other
-blocks are not drawn. The model's agreement compares the SystemVerilog
-model with those transistors.
+fixed-seed mismatch samples per corner where a row names samples. The whole
+circuit's rows (signoff/vref.toml) simulate every drawn block extracted from
+its layout (capacitance only), with estimated wire loads between blocks,
+except the curvature branch, which stays on its schematic there because its
+extracted dummy ring keeps the DC operating points from converging (design
+failures, note 23). The sign-off therefore writes "on the schematic" for
+those figures. Each block's own configuration simulates the whole circuit
+with that block extracted.
 
 The rows of the specification are summarised below.
 
-| Row | Limit | Typical | Worst | Unit | Worst at | Status | Figure from |
-|---|---|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | -1.5 to 1.5 | 0.161 | 0.161 | % | typ | met | extracted core |
-| VREF at mid code against VR0, every corner | -1.5 to 1.5 | 0.161 | 0.566 | % | slow_cold | met | extracted core |
-| Temperature coefficient after trim, -40 to 125 C | at most 40 | 8.87 | 16.27 | ppm/C | slow_cold sample 37 | met | extracted core |
-| VREF at 27 C after trim against VR0 | -0.3 to 0.3 | 0.006 | 0.074 | % | fast_hot sample 8 | met | extracted core |
-| VREF before trim, sigma over mean | at most 0.005 | | 0.00277 | | fast_hot | met | extracted core |
-| Temperature coefficient after trim at typical, stretch | at most 15 | 8.87 | 11.32 | ppm/C | typ sample 37 | met (stretch) | extracted core |
-| PSRR at 1 kHz | at least 45 | 82.6 | 79.0 | dB | fast_hot | met | extracted core |
-| Supply current | at most 80 | 57.2 | 57.2 | uA | typ | met | extracted core |
-| VREF error 20 us after a 10 us ramp | at most 1 | 3.1e-5 | 1.7e-3 | % | slow_cold | met | extracted core |
-| Worst final error over the start-up cases | at most 1 | 2.6e-5 | 2.6e-5 | % | typ | met | extracted core |
-| Loop phase margin, 10 pF | at least 50 | 75.6 | 66.4 | deg | fast_hot | met | extracted core |
-| Curvature loop phase margin | at least 50 | 84.0 | 83.0 | deg | fast_hot | met | extracted core |
-| Model against transistors, -40 to 125 C, mid code | at most 1 | 0.319 | 0.321 | mV | fast_hot | met | model against extracted core |
-| VREF at mid code, core configuration (signoff/vref_core.toml) | -1.5 to 1.5 | 0.161 | 0.566 | % | slow_cold | met | extracted core |
+| Row | Limit | Worst | Unit | Worst at | Status | Figure from |
+|---|---|---|---|---|---|---|
+| VREF at mid code against VR0, typical corner | at least -1.5, at most 1.5 | 0.16456 | % | typ | met | extracted blocks, curvature branch on its schematic |
+| VREF at mid code against VR0, every corner | at least -1.5, at most 1.5 | 0.57302 | % | slow_cold | met | extracted blocks, curvature branch on its schematic |
+| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 14.658 | ppm/C | slow_cold sample 1 | met | extracted blocks, curvature branch on its schematic |
+| VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0748 | % | slow_cold sample 9 | met | extracted blocks, curvature branch on its schematic |
+| VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.002895 |  | fast_hot, sigma/mean of 40 samples | met | extracted blocks, curvature branch on its schematic |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 11.906 | ppm/C | typ sample 13 | met (stretch) | extracted blocks, curvature branch on its schematic |
+| PSRR at 1 kHz | at least 45 | 79.409 | dB | fast_hot | met | extracted blocks, curvature branch on its schematic |
+| Supply current | at most 80 | 57.115 | uA | typ | met | extracted blocks, curvature branch on its schematic |
+| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.0020345 | % | slow_cold | met | extracted blocks, curvature branch on its schematic |
+| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 2.962e-05 | % | typ | met | extracted blocks, curvature branch on its schematic |
+| Loop phase margin with a 10 pF load | at least 50 | 61.997 | deg | fast_hot | met | extracted blocks, curvature branch on its schematic |
+| Phase margin of the curvature branch's current loop | at least 50 | 82.788 | deg | fast_hot | met | extracted blocks, curvature branch on its schematic |
+| Model against transistors, VREF at mid code from -40 to 125 C | at most 1 | 0.3094 | mV | fast_hot | met | model against the transistors |
+| Effective temperature exponent of the saturation current, m' | no limit | 4.1894 |  | typ | measured (stretch) | block run |
+| Temperature exponent of the collector current, n | no limit | 0.99713 |  | typ | measured (stretch) | block run |
+| Zero-drift target VR0 = VG(0) + (m' - n) VT0 | no limit | 1.0639 | V | typ | measured (stretch) | block run |
+| Largest error of the linear VG(T) with VG(0) = 1.20595 V | no limit | 5.6178 | mV | typ | measured (stretch) | block run |
+| VREF at mid code against VR0, core extracted, every corner (signoff/vref_core.toml) | at least -1.5, at most 1.5 | 0.57306 | % | slow_cold | met | extracted core |
+| VREF at mid code against VR0, op-amp extracted, every corner (signoff/vref_opamp.toml) | at least -1.5, at most 1.5 | 0.57433 | % | slow_cold | met | extracted op-amp |
+| VREF at mid code against VR0, trim ladder extracted, every corner (signoff/vref_trim.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted trim ladder |
+| VREF at mid code against VR0, curvature branch extracted, every corner (signoff/vref_curv.toml) | at least -1.5, at most 1.5 | 0.57503 | % | slow_cold | met | extracted curvature branch |
+| VREF at mid code against VR0, bias block extracted, every corner (signoff/vref_bias.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted bias block |
+| VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted start-up circuit |
 
-Every row of the project is met as well. The stretch rows of noise at 10 Hz
-and from 0.1 to 10 Hz miss their bounds (1.29 uV/rtHz and 9.98 uV at typ);
+Every row of the project is met but one. After supply dips to 0 to 1.0 V
+with 1 us edges held only 2 us, VREF still peaks up to 92.7 % above its value
+before the dip at typ (brownout_fast_short_peak, pending, design failures
+note 18); every other dip of the grid from 0 V to 2.5 V, held 2 us or 100 us
+with 1 us or 10 us edges, stays under 5 % (at most 4.3 %), and VREF is
+within 1 % of its value 20 us after every return. The stretch rows of noise
+from 0.1 to 10 Hz (6.88 uV at typ against 5 uV) and of the start-up time at
+slow_cold (up to 15.5 us against an aim of 10 us) miss their bounds;
 stretch rows gate nothing.
 
-The last line of the run on signoff/vref.toml is SIGNOFF PASS, and so is
-that on signoff/vref_core.toml (DRC, LVS, extraction, its row and both of
-its faults). Only a last line of SIGNOFF PASS is signed off, and
-`signoff/pending` is empty. Both circuit faults of signoff/vref.toml are
-caught: the load mirror's diode on the wrong side (vref_mid_code_typical)
-and the ec mirror drawn 1:3, which moves the model bench's mirror ratio to
-3.0 and its curvature mismatch to 29.4 to 30.0 % at the three corners
-(curvature_current_match).
+The last line of the run on signoff/vref.toml is SIGNOFF OPEN: all that
+fails is on the pending list, which holds that brown-out row and the
+curvature branch's extraction in the whole circuit's rows. The runs on the
+configurations of the core, the op-amp, the trim ladder, the curvature
+branch, the bias block and the start-up circuit end in SIGNOFF PASS (DRC,
+LVS, extraction, their row at the three corners and their faults). The
+macro's configuration, signoff/vref_top.toml, stands open until the macro is
+assembled. Only a last line of SIGNOFF PASS is signed off. The planted
+faults are caught: the input pair's gates swapped and an emitter strip
+shorted (LVS of the core), the load mirror's diode on the wrong side (LVS of
+the op-amp) and the ec mirror drawn 1:3, which moves the model bench's
+mirror ratio to 3.0 (curvature_current_match).
 
 ## 3 Drawn blocks
 
@@ -124,7 +145,7 @@ the kit's PCells from the SG13_dev library one at a time and wires them by
 hand-placed routes; `layout/kit.py` holds the few helpers that the scripts
 share (a PCell, a wire, a via, a label). The blocks, their matching and
 their drawn sizes are listed below; the areas are the sign-off's
-BLOCK.area_um2 figures from each block's configuration (CI run of commit 8ea1ecb).
+BLOCK.area_um2 figures from each block's configuration (CI run of commit 1b23461).
 
 | Block | Matching and placement | Size (um) | Area (um2) |
 |---|---|---|---|
@@ -160,7 +181,7 @@ the project measures two of the kit's rules itself on every drawn block
 ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25), with
 `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of a
 substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
-lines. It reports no violation on any block (CI run of commit 8ea1ecb). Its tests build
+lines. It reports no violation on any block (CI run of commit 1b23461). Its tests build
 small layouts with a known answer.
 
 ## 4 Model
@@ -197,10 +218,10 @@ The make targets are listed below.
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
 `.ci/run` installs Icarus Verilog when it is missing and the Python
-packages, and calls `make test`. On a clean clone of commit 1e6683f with an
-empty HOME, the whole CI run took 1014 s (16 min 54 s) on 8 cores, of which
-the specification check of signoff/vref.toml took 923 s and its fault check
-40 s.
+packages, and calls `make test`. On a clean clone of commit 1b23461 with an
+empty HOME, the whole CI run took 1364 s (22 min 44 s) on 8 cores, of which
+the specification check of signoff/vref.toml took 1302 s and its fault check
+53 s; the block configurations run beside it.
 
 ## 6 Files
 
