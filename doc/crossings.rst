@@ -1014,7 +1014,89 @@ gives.
      - 0.519 to 0.773
      - ``signoff sim signoff/vref.toml ramp10us --corner fast_hot --samples 40 --seed 2000 -j 2 --out build/seed_r_fast_hot``
 
-6 Open points
+6 Stage 4 benches at the crossings
+----------------------------------
+
+With every block drawn and the op-amp's brown-out repair, the new benches
+were run once, outside CI, at three crossings of the specification's ranges:
+slow_hot (ss, 3.0 V, 125 C, wcs), fast_cold (ff, 3.6 V, -40 C, bcs) and
+fast_hot_low (ff, 3.0 V, 125 C, bcs), with the netlists of signoff/vref.toml
+(every drawn block extracted but the curvature branch). The settle error 20 us
+after each return stays under 0.0002 % in every run. The results are listed
+below (commit 1b23461).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+   * - brownout_fast_long.peak_pct (%)
+     - at most 5
+     - 0.786
+     - 4.528
+     - 3.441
+   * - brownout_slow_short.peak_pct (%)
+     - at most 5
+     - 3.124
+     - 1.751
+     - 2.185
+   * - ramp1us.peak_pct (%)
+     - at most 5
+     - 0.422
+     - 0.557
+     - 0.935
+   * - function.vref_error_pct (%)
+     - -1.5 to 1.5
+     - 1.135
+     - -0.149
+     - -0.212
+
+Every figure is met. The dips with 1 us edges held 100 us have the least
+margin at fast_cold (4.53 %). The runs were made with commands of this form:
+
+.. code-block:: none
+
+   signoff sim signoff/vref.toml brownout_fast_long --corner fast_hot --at temp=-40 --out build/cross5/brownout_fast_long_ff_3v6_m40 -j 1
+   signoff sim signoff/vref.toml ramp1us --corner slow_cold --at temp=125 --out build/cross5/ramp1us_ss_3v0_125 -j 1
+   signoff sim signoff/vref.toml function --corner fast_hot --at vdd=3.0 --at temp=125 --out build/cross5/function_ff_3v0_125 -j 1
+
+The dips with 1 us edges held 2 us (brownout_fast_short) and the 10 us
+edges held 100 us (brownout_slow_long) were not run at the crossings.
+
+The 10 us ramp bench, now with trtol=1 and its settling time, was also run
+on 40 further mismatch samples at each locked corner with seed 3000
+(samples 30000001 to 30000040), outside the fixed seeds of CI. Every row is
+met, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Peak above final (%)
+     - Error 20 us after the ramp (%)
+     - Settling time after the ramp (us)
+   * - typ
+     - 0.244 to 0.581
+     - 5.3e-5 or less
+     - 5.70 to 6.45
+   * - slow_cold
+     - 0.090 to 0.286
+     - 0.0042 or less
+     - 13.30 to 15.43
+   * - fast_hot
+     - 0.692 to 0.923
+     - 4.7e-5 or less
+     - 0.98 to 1.72
+
+The runs were ``signoff sim signoff/vref.toml ramp10us --corner CORNER
+--samples 40 --seed 3000 -j 1 --out build/cross5/seed_r10_CORNER``.
+
+7 Open points
 -------------
 
 The crossing runs leave these points open:

@@ -121,9 +121,10 @@ before the dip at typ (brownout_fast_short_peak, pending, design failures
 note 18); every other dip of the grid from 0 V to 2.5 V, held 2 us or 100 us
 with 1 us or 10 us edges, stays under 5 % (at most 4.3 %), and VREF is
 within 1 % of its value 20 us after every return. The stretch rows of noise
-from 0.1 to 10 Hz (6.88 uV at typ against 5 uV) and of the start-up time at
-slow_cold (up to 15.5 us against an aim of 10 us) miss their bounds;
-stretch rows gate nothing.
+at 10 Hz at fast_hot (1171 nV/rtHz against 1000), of noise from 0.1 to
+10 Hz (6.88 uV at typ against 5 uV) and of the start-up time at slow_cold
+(up to 15.5 us against an aim of 10 us) miss their bounds; stretch rows
+gate nothing.
 
 The last line of the run on signoff/vref.toml is SIGNOFF OPEN: all that
 fails is on the pending list, which holds that brown-out row and the
