@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import kit  # noqa: E402
-from kit import db, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, THICK_OXIDE  # noqa: E402
+from kit import db, draw_group, METAL1, METAL2, METAL3, METAL5, NWELL, THICK_OXIDE  # noqa: E402
 
 OUTPUT = Path("build/gds/vref_curv.gds")
 
@@ -88,7 +88,6 @@ PMOS_GROUPS = [
     [("XMP1", 8.0, 8.0, 1, "pg", "pg", "vdd"),
      ("XMP2", 8.0, 8.0, 1, "ng", "pg", "vdd")],
 ]
-DEVICE_GAP  = 1.0           # Activ to Activ within a group
 GROUP_GAP   = 2.5
 ROW_GAP     = 2.0           # NMOS ties to the n-well
 
@@ -106,28 +105,17 @@ PORTS  = ["vdd", "vss", "vref", "vb", "e", "vcas", "vt", "nbias", "ota_out", "fg
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5
 DROP_WIDTH  = 0.5
-CLEARANCE   = 0.3
 
 
 # =============================================================================
 # Drawing helpers
 # =============================================================================
-class Curv(kit.Block):
+class Curv(kit.RoutedBlock):
     """The top cell, with Metal3 bookkeeping and channel taps."""
 
     def __init__(self):
         super().__init__("vref_curv")
         self.taps = {}          # (net, x) -> y farthest from the channel; the channel is below y = 0
-        self.metal3 = []        # (net, box)
-
-    def via(self, x, y, bottom, top, columns=2, rows=2):
-        """A via_stack of two by two cuts; one cut leaves pads under M1.d and M2.d."""
-        return super().via(x, y, bottom, top, columns, rows)
-
-    def via_net(self, x, y, bottom, top, net):
-        """A via through Metal3, whose pad joins the clash check."""
-        self.via(x, y, bottom, top)
-        self.metal3.append((net, db.DBox(x - 0.35, y - 0.31, x + 0.35, y + 0.31)))
 
     def tap(self, net, x, y, bottom="Metal1"):
         """A via at (x, y) whose Metal3 later runs to the net's trunk."""
@@ -137,17 +125,6 @@ class Curv(kit.Block):
         if key not in self.taps or abs(y) > abs(self.taps[key]):
             self.taps[key] = y
 
-    def clashes(self):
-        found = []
-        for index, (net, box) in enumerate(self.metal3):
-            for other_net, other in self.metal3[:index]:
-                if net == other_net:
-                    continue
-                dx = max(other.left - box.right, box.left - other.right)
-                dy = max(other.bottom - box.top, box.bottom - other.top)
-                if dx < CLEARANCE and dy < CLEARANCE:
-                    found.append((net, other_net, str(box)))
-        return found
 
 
 # =============================================================================
@@ -287,78 +264,6 @@ def draw_cap(block, x0, y0):
 # =============================================================================
 # MOS rows
 # =============================================================================
-def runs_of(items):
-    """[value, first, last] for each run of equal values."""
-    runs = []
-    for index, value in enumerate(items):
-        if runs and runs[-1][0] == value:
-            runs[-1][2] = index
-        else:
-            runs.append([value, index, index])
-    return runs
-
-
-def draw_group(block, kind, x, y, devices):
-    """Places a group from its left Activ edge at x.
-
-    Returns the group's right edge and its source bars (net, left x).
-
-    Gate runs take a poly bar below with the via on the left (a second run
-    on the right), source runs a Metal1 bar below, drain runs one above.
-    """
-    cell = {"n": "nmosHV", "p": "pmosHV"}[kind]
-    origin, sources, drains, gates = [], [], [], []
-    for name, w, l, ng, *_ in devices:
-        block.place(block.pcell(cell, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y)
-        strips = [x + 0.07 + k * (l + 0.38) for k in range(ng + 1)]
-        origin.append(x)
-        sources.append(strips[0::2])
-        drains.append(strips[1::2])
-        gates.append([x + 0.34 + k * (l + 0.38) for k in range(ng)])
-        x += (l + 0.38) * ng + 0.3 + DEVICE_GAP
-    right = x - DEVICE_GAP
-
-    # Sources down to their bar, drains up to theirs
-    for index, (name, w, l, ng, drain, gate, source) in enumerate(devices):
-        finger = w / ng
-        for left in sources[index]:
-            block.rect(METAL1, left, y, left + 0.16, y - 1.3)
-        for left in drains[index]:
-            block.rect(METAL1, left, y + finger, left + 0.16, y + finger + 1.3)
-        for left in gates[index]:
-            block.rect(GATPOLY, left, y - 0.18, left + l, y - 0.5)
-
-    source_bars = []
-    for net, first, last in runs_of([device[6] for device in devices]):
-        x1, x2 = sources[first][0], max(sources[last][-1] + 0.16, sources[first][0] + 0.7)
-        block.rect(METAL1, x1, y - 1.9, x2, y - 1.3)
-        block.tap(net, x1 + 0.35, y - 1.6)
-        source_bars.append((net, x1))
-
-    for net, first, last in runs_of([device[4] for device in devices]):
-        finger = max(devices[k][1] / devices[k][3] for k in range(first, last + 1))
-        for k in range(first, last + 1):
-            height = devices[k][1] / devices[k][3]
-            if height < finger:
-                for left in drains[k]:
-                    block.rect(METAL1, left, y + height + 1.3, left + 0.16, y + finger + 1.3)
-        x1 = drains[first][0] - 0.27
-        x2 = max(drains[last][-1] + 0.16, drains[first][0] + 0.43)
-        block.rect(METAL1, x1, y + finger + 1.3, x2, y + finger + 1.9)
-        block.tap(net, drains[first][0] + 0.08, y + finger + 1.6)
-
-    for number, (net, first, last) in enumerate(runs_of([device[5] for device in devices])):
-        l = devices[last][2]
-        if number == 0:
-            x1, x2, via_x = origin[first] - 1.5, gates[last][-1] + l, origin[first] - 1.1
-        else:
-            x1, x2, via_x = gates[first][0], right + 1.5, right + 1.1
-        block.rect(GATPOLY, x1, y - 0.9, x2, y - 0.5)
-        block.tap(net, via_x, y - 0.7, bottom="GatPoly")
-    right += 2.2 if len(runs_of([device[5] for device in devices])) > 1 else 0.0
-    return right, source_bars
-
-
 def draw_nmos_row(block, x0, y_top):
     """NMOS columns between two substrate tie rows, top row at y_top; returns the box."""
     tallest = max(dy + w / ng for column in NMOS_COLUMNS for dx, dy, group in column for _, w, _, ng, *_ in group)

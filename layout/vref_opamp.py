@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import kit  # noqa: E402
-from kit import db, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, THICK_OXIDE  # noqa: E402
+from kit import db, draw_group, runs_of, DEVICE_GAP, METAL1, METAL2, METAL3, METAL5, NWELL, THICK_OXIDE  # noqa: E402
 
 OUTPUT = Path("build/gds/vref_opamp.gds")
 
@@ -58,7 +58,6 @@ SINKS = [
 # Sink drains of one net are joined across the channel on Metal2 at these heights
 SINK_LINES = {"s1": 1.2, "s2": 2.8}
 
-DEVICE_GAP = 1.0            # Activ to Activ within a group
 GROUP_GAP  = 2.5
 WELL_GAP   = 2.0            # NMOS ties to the n-well
 
@@ -82,7 +81,6 @@ PORTS  = ["vdd", "vss", "tail", "d1", "d2", "out", "nbias", "q3c"]
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5
 DROP_WIDTH  = 0.5
-CLEARANCE   = 0.3
 RIGHT_EDGE  = 116.0
 
 # -----------------------------------------------------------------------------
@@ -126,23 +124,14 @@ def plan_caps(gap_column):
 # =============================================================================
 # Drawing helpers
 # =============================================================================
-class Opamp(kit.Block):
+class Opamp(kit.RoutedBlock):
     """The top cell, with Metal3 bookkeeping and channel taps."""
 
     def __init__(self):
         super().__init__("vref_opamp")
         self.taps = {}          # (net, x) -> every y tapped there
-        self.metal3 = []        # (net, box)
         self.channel = (0.0, 0.0)
         self.source_bars = []   # (net, left x) of the NMOS rows
-
-    def via(self, x, y, bottom, top, columns=2, rows=2):
-        """Two by two cuts, since one leaves pads under M1.d and M2.d."""
-        return super().via(x, y, bottom, top, columns, rows)
-
-    def via_net(self, x, y, bottom, top, net):
-        self.via(x, y, bottom, top)
-        self.metal3.append((net, db.DBox(x - 0.35, y - 0.31, x + 0.35, y + 0.31)))
 
     def tap(self, net, x, y, bottom="Metal1"):
         """A via at (x, y) whose Metal3 later runs to the net's trunk."""
@@ -150,28 +139,6 @@ class Opamp(kit.Block):
             self.via_net(x, y, bottom, "Metal3", net)
         self.taps.setdefault((net, round(x, 3)), []).append(y)
 
-    def clashes(self):
-        found = []
-        for index, (net, box) in enumerate(self.metal3):
-            for other_net, other in self.metal3[:index]:
-                if net == other_net:
-                    continue
-                dx = max(other.left - box.right, box.left - other.right)
-                dy = max(other.bottom - box.top, box.bottom - other.top)
-                if dx < CLEARANCE and dy < CLEARANCE:
-                    found.append((net, other_net, str(box)))
-        return found
-
-
-def runs_of(items):
-    """[value, first, last] for each run of equal values."""
-    runs = []
-    for index, value in enumerate(items):
-        if runs and runs[-1][0] == value:
-            runs[-1][2] = index
-        else:
-            runs.append([value, index, index])
-    return runs
 
 
 # =============================================================================
@@ -180,79 +147,6 @@ def runs_of(items):
 def group_width(devices):
     width = sum((l + 0.38) * ng + 0.3 for _, _, l, ng, *_ in devices) + DEVICE_GAP * (len(devices) - 1)
     return width + (2.2 if len(runs_of([device[5] for device in devices])) > 1 else 0.0)
-
-
-def draw_group(block, kind, x, y, devices, sign=1, lines=None):
-    """Places a group from its left Activ edge at x, channel edge at y.
-
-    sign=1 keeps the PCell upright: sources, gate bar and their taps below
-    y, drains above. sign=-1 turns the group over about y. Where lines
-    gives a net a height across the channel, the drain runs of that net are
-    joined by a Metal2 line there and only the last one is tapped. Returns
-    the group's right edge and its source bars (net, left x).
-    """
-    def at(offset):
-        return y + sign * offset
-
-    cell = {"n": "nmosHV", "p": "pmosHV"}[kind]
-    origin, sources, drains, gates = [], [], [], []
-    for name, w, l, ng, *_ in devices:
-        block.place(block.pcell(cell, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y, mirror=sign < 0)
-        strips = [x + 0.07 + k * (l + 0.38) for k in range(ng + 1)]
-        origin.append(x)
-        sources.append(strips[0::2])
-        drains.append(strips[1::2])
-        gates.append([x + 0.34 + k * (l + 0.38) for k in range(ng)])
-        x += (l + 0.38) * ng + 0.3 + DEVICE_GAP
-    right = x - DEVICE_GAP
-
-    for index, (name, w, l, ng, drain, gate, source) in enumerate(devices):
-        finger = w / ng
-        for left in sources[index]:
-            block.rect(METAL1, left, at(0.0), left + 0.16, at(-1.3))
-        for left in drains[index]:
-            block.rect(METAL1, left, at(finger), left + 0.16, at(finger + 1.3))
-        for left in gates[index]:
-            block.rect(GATPOLY, left, at(-0.18), left + l, at(-0.5))
-
-    source_bars = []
-    for net, first, last in runs_of([device[6] for device in devices]):
-        x1, x2 = sources[first][0], max(sources[last][-1] + 0.16, sources[first][0] + 0.7)
-        block.rect(METAL1, x1, at(-1.9), x2, at(-1.3))
-        block.tap(net, x1 + 0.35, at(-1.6))
-        source_bars.append((net, x1))
-
-    drain_runs = runs_of([device[4] for device in devices])
-    for net, first, last in drain_runs:
-        finger = max(devices[k][1] / devices[k][3] for k in range(first, last + 1))
-        for k in range(first, last + 1):
-            height = devices[k][1] / devices[k][3]
-            if height < finger:
-                for left in drains[k]:
-                    block.rect(METAL1, left, at(height + 1.3), left + 0.16, at(finger + 1.3))
-        x1 = drains[first][0] - 0.27
-        x2 = max(drains[last][-1] + 0.16, drains[first][0] + 0.43)
-        block.rect(METAL1, x1, at(finger + 1.3), x2, at(finger + 1.9))
-        if lines and net in lines:
-            block.via(drains[first][0] + 0.08, at(lines[net]), "Metal1", "Metal2")
-            if [run for run in drain_runs if run[0] == net][-1][1] != first:
-                continue
-        block.tap(net, drains[first][0] + 0.08, at(finger + 1.6))
-
-    for net, offset in (lines or {}).items():
-        ends = [drains[first][0] + 0.08 for run_net, first, _ in drain_runs if run_net == net]
-        block.rect(METAL2, ends[0] - 0.35, at(offset) - 0.25, ends[-1] + 0.35, at(offset) + 0.25)
-
-    for number, (net, first, last) in enumerate(runs_of([device[5] for device in devices])):
-        l = devices[last][2]
-        if number == 0:
-            x1, x2, via_x = origin[first] - 1.5, gates[last][-1] + l, origin[first] - 1.1
-        else:
-            x1, x2, via_x = gates[first][0], right + 1.5, right + 1.1
-        block.rect(GATPOLY, x1, at(-0.9), x2, at(-0.5))
-        block.tap(net, via_x, at(-0.7), bottom="GatPoly")
-    right += 2.2 if len(runs_of([device[5] for device in devices])) > 1 else 0.0
-    return right, source_bars
 
 
 def tallest(groups):
