@@ -144,7 +144,7 @@ mirror ratio to 3.0 (curvature_current_match).
 Every block is drawn by its own short script under `layout/`, which places
 the kit's PCells from the SG13_dev library one at a time and wires them by
 hand-placed routes; `layout/kit.py` holds the few helpers that the scripts
-share (a PCell, a wire, a via, a label). The blocks, their matching and
+share (a PCell, a wire, a via, a label, a group of MOS devices and its Metal3 clearance check). The blocks, their matching and
 their drawn sizes are listed below; the areas are the sign-off's
 BLOCK.area_um2 figures from each block's configuration (CI run of commit 1b23461).
 
