@@ -30,8 +30,9 @@ rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 
 * -----------------------------------------------------------------------------
 * Code sweep

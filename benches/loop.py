@@ -18,8 +18,8 @@ from vref import macro, settled, spicerun
 # both loops stay closed at the operating point. The driving side of each
 # break (amp_out, ota_out) takes the current.
 PROBES = """
-.subckt loopdut vdd vss vref t0 t1 t2 t3 t4
-xloop  vdd vss amp_out vref ota_out fgate t0 t1 t2 t3 t4 vref_loop
+.subckt loopdut vdd vss vref t0 t1 t2 t3 t4 ready
+xloop  vdd vss amp_out vref ota_out fgate t0 t1 t2 t3 t4 ready vref_loop
 vmain  vref    amp_out dc 0 ac 0
 imain  vss     amp_out dc 0 ac 0
 vcurv  fgate   ota_out dc 0 ac 0

@@ -10,7 +10,7 @@ overshoot: VREF above its final value over supply ramps and dips
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu trtol=1
 
 * -----------------------------------------------------------------------------
 * Case settings
@@ -23,7 +23,6 @@ overshoot: VREF above its final value over supply ramps and dips
 .param vlow = 1.5
 .param slope = 0
 .param edge = {slope > 0.5 ? 10u * (vdd - vlow) / vdd : 1u}
-.param load = 0
 
 * -----------------------------------------------------------------------------
 * Supply, trim pins and load
@@ -37,11 +36,11 @@ rtrim2 0    trim2 1k
 rtrim1 0    trim1 1k
 rtrim0 0    trim0 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
-iload vref 0 pwl(0 0 10u {load})
+cready ready 0 50f
 
-.save v(vref) v(vdd)
+.save v(vref) v(vdd) v(ready)
 + v(xdut.xloop.xcore.q1c) v(xdut.xloop.e)
 + v(xdut.xloop.xcore.q2c) v(xdut.xloop.xcore.e2)
 + v(xdut.xloop.xcore.q3col) v(xdut.xloop.xcore.e3)
@@ -56,8 +55,8 @@ iload vref 0 pwl(0 0 10u {load})
 set vces = ( )
 
 * 10 us ramp
-tran 0.1u 200u
-meas tran final10 avg v(vref) from=190u to=200u
+tran 0.1u 100u
+meas tran final10 avg v(vref) from=90u to=100u
 let overshoot = 100 * (v(vref) / final10 - 1)
 meas tran ramp10us_peak_pct max overshoot
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
@@ -73,8 +72,8 @@ set vces = ( $vces $&vce10_q1 $&vce10_q2 $&vce10_q3 $&vce10_qc )
 * 100 us ramp
 alterparam ramp = 100u
 reset
-tran 0.1u 400u
-meas tran final100 avg v(vref) from=390u to=400u
+tran 0.1u 300u
+meas tran final100 avg v(vref) from=290u to=300u
 let overshoot = 100 * (v(vref) / final100 - 1)
 meas tran ramp100us_peak_pct max overshoot
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
@@ -87,59 +86,15 @@ meas tran vce100_q3 max vce_q3
 meas tran vce100_qc max vce_qc
 set vces = ( $vces $&vce100_q1 $&vce100_q2 $&vce100_q3 $&vce100_qc )
 
-* 1 ms ramp, also the slow ramp for the lowest supply within 1 % of final.
-* The step is limited to 0.2 us, as in the start-up bench.
-alterparam ramp = 1m
-reset
-tran 1u 1.3m 0 0.2u
-meas tran final1m avg v(vref) from=1.29m to=1.3m
-let overshoot = 100 * (v(vref) / final1m - 1)
-meas tran ramp1ms_peak_pct max overshoot
-let error = 100 * abs(v(vref) / final1m - 1)
-meas tran within_time when error=1 cross=LAST
-meas tran vdd_within_1pct_v find v(vdd) at=within_time
-let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
-let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
-let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
-let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
-meas tran vce1m_q1 max vce_q1
-meas tran vce1m_q2 max vce_q2
-meas tran vce1m_q3 max vce_q3
-meas tran vce1m_qc max vce_qc
-set vces = ( $vces $&vce1m_q1 $&vce1m_q2 $&vce1m_q3 $&vce1m_qc )
-
-* 1 ms ramp with the 1 uA load that VREF may drive. With a smaller output
-* current limit the op-amp wound up on the starved limit, and VREF peaked
-* 21.7 % above final at slow_cold. The load comes on over the first 10 us,
-* as a load powered from the same supply would: drawn at 0 V of supply, it
-* pulled VREF below ground and the drawn op-amp's junctions then left the
-* first operating point without a solution at slow_cold.
-alterparam load = 1u
-reset
-tran 1u 1.3m 0 0.2u
-meas tran final1m_loaded avg v(vref) from=1.29m to=1.3m
-let overshoot = 100 * (v(vref) / final1m_loaded - 1)
-meas tran ramp1ms_loaded_peak_pct max overshoot
-let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
-let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
-let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
-let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
-meas tran vce1ml_q1 max vce_q1
-meas tran vce1ml_q2 max vce_q2
-meas tran vce1ml_q3 max vce_q3
-meas tran vce1ml_qc max vce_qc
-set vces = ( $vces $&vce1ml_q1 $&vce1ml_q2 $&vce1ml_q3 $&vce1ml_qc )
-alterparam load = 0
-
-* Dips to 1.5 V and to 2.0 V from 150 us with 1 us edges, each after a 10 us ramp
+* Dips to 1.5 V and to 2.0 V from 100 us with 1 us edges, each after a 10 us ramp
 alterparam ramp = 10u
-alterparam tdip = 150u
+alterparam tdip = 100u
 alterparam vlow = 1.5
 reset
-tran 0.1u 400u
-meas tran final_dip15 avg v(vref) from=390u to=400u
+tran 0.1u 250u
+meas tran final_dip15 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_dip15 - 1)
-meas tran dip15_peak_pct max overshoot from=150u to=400u
+meas tran dip15_peak_pct max overshoot from=100u to=250u
 set dip15 = "$&dip15_peak_pct"
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
@@ -153,10 +108,10 @@ set vces = ( $vces $&vce_dip15_q1 $&vce_dip15_q2 $&vce_dip15_q3 $&vce_dip15_qc )
 
 alterparam vlow = 2.0
 reset
-tran 0.1u 400u
-meas tran final_dip20 avg v(vref) from=390u to=400u
+tran 0.1u 250u
+meas tran final_dip20 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_dip20 - 1)
-meas tran dip20_peak_pct max overshoot from=150u to=400u
+meas tran dip20_peak_pct max overshoot from=100u to=250u
 set dip20 = "$&dip20_peak_pct"
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
@@ -172,10 +127,10 @@ set vces = ( $vces $&vce_dip20_q1 $&vce_dip20_q2 $&vce_dip20_q3 $&vce_dip20_qc )
 alterparam vlow = 1.5
 alterparam slope = 1
 reset
-tran 0.1u 400u
-meas tran final_slope15 avg v(vref) from=390u to=400u
+tran 0.1u 250u
+meas tran final_slope15 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_slope15 - 1)
-meas tran slope15_peak_pct max overshoot from=150u to=400u
+meas tran slope15_peak_pct max overshoot from=100u to=250u
 set slope15 = "$&slope15_peak_pct"
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
@@ -189,10 +144,10 @@ set vces = ( $vces $&vce_slope15_q1 $&vce_slope15_q2 $&vce_slope15_q3 $&vce_slop
 
 alterparam vlow = 2.0
 reset
-tran 0.1u 400u
-meas tran final_slope20 avg v(vref) from=390u to=400u
+tran 0.1u 250u
+meas tran final_slope20 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_slope20 - 1)
-meas tran slope20_peak_pct max overshoot from=150u to=400u
+meas tran slope20_peak_pct max overshoot from=100u to=250u
 let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)

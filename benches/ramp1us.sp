@@ -23,10 +23,11 @@ rtrim2 0    trim2 1k
 rtrim1 0    trim1 1k
 rtrim0 0    trim0 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 
-.save v(vref)
+.save v(vref) v(vdd) v(ready)
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -43,5 +44,9 @@ let overshoot = 100 * (v(vref) / final_v - 1)
 let error = 100 * abs(v(vref) / final_v - 1)
 meas tran peak_pct max overshoot
 meas tran settle_pct find error at=21u
+meas tran supply_final find v(vdd) at=60u
+let ready_half = 0.5 * supply_final
+let ready_error = error * (v(ready) gt ready_half)
+meas tran ready_error_pct max ready_error
 .endc
 .end

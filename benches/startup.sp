@@ -10,7 +10,7 @@ startup: VREF after supply ramps and restarts from held states
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu trtol=1
 
 * -----------------------------------------------------------------------------
 * Case settings
@@ -33,8 +33,9 @@ rtrim2 0    trim2 1k
 rtrim1 0    trim1 1k
 rtrim0 0    trim0 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 
 * -----------------------------------------------------------------------------
 * Holds on inner nets, opened at release
@@ -49,15 +50,17 @@ sq3c   xdut.xloop.q3c   vdd holdbias 0 hold
 svcas  xdut.xloop.vcas  0   holdbias 0 hold
 shigh  vref             vdd holdhigh 0 hold
 
-.save v(vref) v(supply)
+.save v(vref) v(supply) v(ready)
 
 * -----------------------------------------------------------------------------
 * Cases and figures
 * -----------------------------------------------------------------------------
 * A case is judged on the extremes of VREF over its last 10 us, so a part left
 * ringing or at a second operating point shows as a large error. Each final
-* value is used below, so a run that stops early voids the bench.
+* value is used below, so a run that stops early voids the bench. After each
+* restart VREF's error is also taken wherever READY is high.
 .control
+set ready_errors = ( )
 
 * 10 us ramp, also the settled reference
 tran 0.1u 200u
@@ -69,11 +72,12 @@ meas tran ramp10us_peak_pct max deviation from=190u to=200u
 set worst = "$&ramp10us_peak_pct"
 wrdata ramp10us.txt v(supply) v(vref)
 
-* 1 ms ramp. The step is limited to 0.2 us, because the loop takes over
-* abruptly near VDD = 1.8 V and longer steps stop with timestep too small.
+* 1 ms ramp. With ngspice's default truncation error control the loop's
+* abrupt take-over near VDD = 1.8 V needed a 0.2 us step limit; with trtol=1
+* and the reset, the step is ngspice's own.
 alterparam ramp = 1m
 reset
-tran 1u 1.1m 0 0.2u
+tran 1u 1.1m
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran ramp1ms_final_v find v(vref) at=1.1m
 meas tran ramp1ms_peak_pct max deviation from=1.09m to=1.1m
@@ -90,6 +94,10 @@ tran 0.1u 150u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran held_low_final_v find v(vref) at=150u
 meas tran held_low_peak_pct max deviation from=140u to=150u
+meas tran held_low_supply find v(supply) at=150u
+let ready_error = deviation * (v(ready) gt 0.5 * held_low_supply)
+meas tran held_low_ready_pct max ready_error from=50u to=150u
+set ready_errors = ( $ready_errors $&held_low_ready_pct )
 let final_error = 100 * abs(held_low_final_v / {$reference}.settled_v - 1)
 compose errors values $worst $&held_low_peak_pct $&final_error
 let worst_now = vecmax(errors)
@@ -103,6 +111,10 @@ tran 0.1u 150u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran bias_off_final_v find v(vref) at=150u
 meas tran bias_off_peak_pct max deviation from=140u to=150u
+meas tran bias_off_supply find v(supply) at=150u
+let ready_error = deviation * (v(ready) gt 0.5 * bias_off_supply)
+meas tran bias_off_ready_pct max ready_error from=50u to=150u
+set ready_errors = ( $ready_errors $&bias_off_ready_pct )
 let final_error = 100 * abs(bias_off_final_v / {$reference}.settled_v - 1)
 compose errors values $worst $&bias_off_peak_pct $&final_error
 let worst_now = vecmax(errors)
@@ -116,11 +128,18 @@ tran 0.1u 150u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran held_high_final_v find v(vref) at=150u
 meas tran held_high_peak_pct max deviation from=140u to=150u
+meas tran held_high_supply find v(supply) at=150u
+let ready_error = deviation * (v(ready) gt 0.5 * held_high_supply)
+meas tran held_high_ready_pct max ready_error from=50u to=150u
+set ready_errors = ( $ready_errors $&held_high_ready_pct )
 let final_error = 100 * abs(held_high_final_v / {$reference}.settled_v - 1)
 compose errors values $worst $&held_high_peak_pct $&final_error
 let worst_now = vecmax(errors)
 set worst = "$&worst_now"
 
 echo "worst_state_error_pct = $worst"
+compose restart_ready values $ready_errors
+let restart_ready_worst = vecmax(restart_ready)
+echo "restart_ready_error_pct = $&restart_ready_worst"
 .endc
 .end

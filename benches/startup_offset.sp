@@ -10,7 +10,7 @@ startup_offset: start-up with 4 sigma of op-amp input offset
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu trtol=1
 
 * -----------------------------------------------------------------------------
 * Case settings
@@ -31,8 +31,9 @@ rtrim2 0    trim2 1k
 rtrim1 0    trim1 1k
 rtrim0 0    trim0 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 
 * -----------------------------------------------------------------------------
 * Hold of VREF, opened at release
@@ -56,8 +57,9 @@ slow vref 0 holdlow 0 hold
 * first, so a renumbered extraction stops it. reset clears every alter, so the shift
 * is applied again after each reset. The shift seen at the inputs is the
 * change of g1 - c2 against the run without offset, where the loop holds the
-* pair balanced. The 1 ms ramps limit the step to 0.2 us, because the loop
-* takes over abruptly near VDD = 1.8 V and longer steps fail to converge.
+* pair balanced. The 1 ms ramps once needed a 0.2 us step limit, because the
+* loop took over abruptly near VDD = 1.8 V; with trtol=1 and the reset the
+* step is ngspice's own.
 .control
 
 * The two halves of M3
@@ -118,7 +120,7 @@ alterparam ramp = 1m
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
-tran 1u 1.1m 0 0.2u
+tran 1u 1.1m
 meas tran plus_ramp_final_v find v(vref) at=1.1m
 meas tran plus_ramp_bottom_v min v(vref) from=1.09m to=1.1m
 let deviation = 100 * abs(v(vref) / {$reference}.plus_settled_v - 1)
@@ -169,7 +171,7 @@ alterparam ramp = 1m
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
-tran 1u 1.1m 0 0.2u
+tran 1u 1.1m
 meas tran minus_ramp_final_v find v(vref) at=1.1m
 meas tran minus_ramp_bottom_v min v(vref) from=1.09m to=1.1m
 let deviation = 100 * abs(v(vref) / {$reference}.minus_settled_v - 1)

@@ -14,7 +14,7 @@
 .include ../spice/vref_bias.spice
 .include ../spice/vref_startup.spice
 .include vr0.inc
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu trtol=1
 
 * Supply and pins through their source impedance
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -26,8 +26,9 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 
 .tran 0.1u 150u
 * ngspice counts a source's current positive into its + node: the supply

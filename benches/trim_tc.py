@@ -6,167 +6,135 @@
 
 import re
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 
-from vref import settled as settled_state
 from vref import spicerun, tc, trim
-from vref.macro import circuit, corner_nodesets, held_pins, highest_vce, load_sweep, sweep
+from vref.macro import circuit, corner_nodesets, highest_vce, load_sweep, sweep_commands
 from vref.target import VR0_TYPICAL
 
-# Agreement between processes and analyses
+# Agreement between analyses
 REPRODUCE_V = 1e-6
-SETTLED_V   = 20e-6
-DRIFT_V     = 1e-6
-
-# Code change: the pins ramp in 1 us from 1 us on, and the last microsecond
-# of 31 us is kept. Edges of 10 ns stopped a fast_hot sample at code 0 with a
-# time step too small in the npn array, so the ramp is kept slow. With the
-# drawn core's wiring, VREF still moved by 1.2 uV at 11 us at fast_hot.
-EDGE_AT     = 1e-6
-EDGE        = 1e-6
-KEPT_FROM   = 30e-6
-STOP        = 31e-6
-TIME_STEP   = 20e-9
-
-# The step is held to 10 ns. With ngspice's own step, one of 120 further
-# samples at slow_cold stopped 1.4 us into the code change with a time step
-# too small in Q3.
-STEP_LIMIT  = 10e-9
-
-@dataclass
-class Settled:
-    """Node voltages at the end of the code change, and VREF over the kept window."""
-    nodes: dict
-    vref: np.ndarray
-
+LAW_LIMIT   = 1e-3
 
 # -----------------------------------------------------------------------------
-# Decks
+# Deck
 # -----------------------------------------------------------------------------
+# One ngspice session measures VREF at mid code, picks the code, moves the
+# pins there with alterparam and reset, and runs the sweeps. The chosen code
+# is solved from the corner's mid-code nodesets, except that the trim
+# decoder's nets follow the code. With the decoder's nets left at mid code,
+# 2 of the first 10 samples at fast_hot (codes 12 and 15) found no operating
+# point. A DC sweep that carried the pins from mid code in steps stopped on
+# 25 of 75 samples as the pins crossed half the supply (time step too small
+# in the core).
+DECODER = "xdut.xloop.xtrim."
+TOP_TAP = "xdut.xloop.t0"
+END_TAP = "xdut.xloop.c1"
 
-def switched_pins(before, after):
-    pins = []
-    for bit, (old, new) in enumerate(zip(trim.bits(before), trim.bits(after))):
-        pins.append(f"vtrim{bit} pin{bit} 0 dc {{vdd*{old}}} "
-                    f"pwl(0 {{vdd*{old}}} {EDGE_AT:g} {{vdd*{old}}} {EDGE_AT + EDGE:g} {{vdd*{new}}})")
-        pins.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
-    return pins
+
+def tap_expression(level, index, taps):
+    """Voltage of selector node s<level>_<index> as a parameter expression of the code's bits."""
+    if level < 0:
+        return f"{taps[index]:.6g}"
+    upper = tap_expression(level - 1, 2 * index, taps)
+    lower = tap_expression(level - 1, 2 * index + 1, taps)
+    return f"(level{level} ? {upper} : {lower})"
 
 
-# -----------------------------------------------------------------------------
-# Processes
-# -----------------------------------------------------------------------------
+def code_nodesets(source):
+    """The corner's mid-code nodesets, with the decoder's nets following parameters level0 to level4."""
+    volts = {node: float(value) for node, value in
+             re.findall(r"(?m)^\.nodeset v\(([^)]*)\)=(\S+)\s*$", source.read_text())}
+    names = [TOP_TAP, END_TAP] + [f"{DECODER}{kind}{bit}" for kind in ("buf", "inv") for bit in range(5)]
+    names += [f"{DECODER}tap{index}" for index in range(1, trim.CODES - 1)]
+    missing = [name for name in names if name not in volts]
+    if missing:
+        raise spicerun.SimulationError(f"{source.name} gives no nodeset for {missing[0]}")
 
-def measure():
-    """First process: VREF at 27 C at mid code."""
-    deck = circuit(held_pins(trim.MID_CODE), corner_nodesets()) + """
+    # TRIMn high pulls invN low and selects the upper tap of each pair
+    logic = [volts[f"{DECODER}{kind}{bit}"] for kind in ("buf", "inv") for bit in range(5)]
+    high, low = max(logic), min(logic)
+    taps = [volts[TOP_TAP]] + [volts[f"{DECODER}tap{index}"] for index in range(1, trim.CODES - 1)]
+    taps.append(volts[END_TAP])
+    following = {}
+    for bit in range(5):
+        following[f"{DECODER}buf{bit}"] = f"{{level{bit} ? {high:.6g} : {low:.6g}}}"
+        following[f"{DECODER}inv{bit}"] = f"{{level{bit} ? {low:.6g} : {high:.6g}}}"
+    for level in range(4):
+        for index in range(trim.CODES >> (level + 1)):
+            following[f"{DECODER}s{level}_{index}"] = f"{{{tap_expression(level, index, taps)}}}"
+
+    levels = trim.bits(trim.MID_CODE)
+    lines = [f"* Nodesets of {source.name}, the decoder's following the code, written by trim_tc",
+             ".param " + " ".join(f"level{bit}={level}" for bit, level in enumerate(levels))]
+    for node, value in volts.items():
+        lines.append(f".nodeset v({node})={following.get(node, f'{value:.6g}')}")
+    path = spicerun.run_folder() / "code_nodesets.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pins():
+    """Pin sources at the levels in parameters level0 to level4, which code_nodesets defines."""
+    lines = []
+    for bit in range(5):
+        lines.append(f"vtrim{bit} pin{bit} 0 {{vdd*level{bit}}}")
+        lines.append(f"rtrim{bit} pin{bit} trim{bit} 1k")
+    return lines
+
+
+def control():
+    chosen = "\n".join(f"let level{bit} = floor(code_chosen / {2 ** bit}) % 2\n"
+                       f"alterparam level{bit} = $&level{bit}" for bit in range(5))
+    middle = "\n".join(f"alterparam level{bit} = {level}" for bit, level in enumerate(trim.bits(trim.MID_CODE)))
+    return f"""
 .control
+* Tester's measurement and code
 option temp=27
 op
 let vref_mid = v(vref)
 print vref_mid
-.endc
-"""
-    text = spicerun.run("trim_measure", deck)
-    return trim.read_measurement(text, "vref_mid")
+{trim.code_commands("vref_mid", "code_chosen", VR0_TYPICAL)}print code_chosen
 
-
-def change_code(code):
-    """Second process: mid code again, then the pins switched to the code in a transient."""
-    deck = circuit(switched_pins(trim.MID_CODE, code), corner_nodesets()) + f"""
-.control
+* Chosen code and the sweeps
+{chosen}
+reset
+{sweep_commands()}
+* Mid code again, after both resets
+{middle}
+reset
 option temp=27
 op
 let vref_mid_again = v(vref)
 print vref_mid_again
-option noinit
-tran {TIME_STEP:g} {STOP:g} {KEPT_FROM:g} {STEP_LIMIT:g}
-set filetype=binary
-write settled.raw
 .endc
 """
-    text = spicerun.run("trim_change", deck)
-    raw = spicerun.run_folder() / "settled.raw"
-    settled = read_settled(raw)
-    check_drift(settled)
-
-    # The raw file holds every node over the kept window, about 1.5 MB a
-    # sample, so it is removed once read. settled.inc keeps the final state.
-    raw.unlink()
-    return text, settled
-
-
-# -----------------------------------------------------------------------------
-# Settled state
-# -----------------------------------------------------------------------------
-
-def read_settled(path):
-    """The last point of every node voltage in a binary raw file, and VREF over all points."""
-    variables, values = settled_state.read_raw(path)
-    if len(values) < 2:
-        raise spicerun.SimulationError(f"{path.name} holds {len(values)} points")
-    if abs(values[-1, 0] - STOP) > TIME_STEP:
-        raise spicerun.SimulationError(f"{path.name} ends at {values[-1, 0] * 1e6:g} us, not {STOP * 1e6:g} us")
-
-    nodes, vref = {}, None
-    for (name, kind), column in zip(variables, values.T):
-        if kind != "voltage":
-            continue
-        node = settled_state.node_name(name)
-        nodes[node] = float(column[-1])
-        if node == "vref":
-            vref = column.copy()
-    if vref is None:
-        raise spicerun.SimulationError(f"{path.name} holds no v(vref)")
-    return Settled(nodes, vref)
-
-
-def write_nodesets(code, settled):
-    """Nodesets of the sample at its code, from its own transient, on the corner file's nodes."""
-    # An operating point solved straight after the code change, from the
-    # corner's mid-code nodesets, can fail far from mid code. The sweep process
-    # starts from this sample's own settled state instead. The nodesets are
-    # released before the solution, which must agree with the transient.
-    # They name the nodes that the corner's file names, with this sample's
-    # values. Nodesets on every node of the drawn core (its resistor chains
-    # and device terminals) stopped the operating point at fast_hot in gmin
-    # and source stepping, where these nodes alone solve at once.
-    wanted = set(re.findall(r"(?m)^\.nodeset v\(([^)]*)\)", corner_nodesets().read_text()))
-    lines = [f"* Settled state of this sample at code {code}, written by trim_tc"]
-    for node, volts in settled.nodes.items():
-        if node in wanted:
-            lines.append(f".nodeset v({node})={volts:.10g}")
-    missing = wanted - set(settled.nodes)
-    if missing:
-        raise spicerun.SimulationError(f"the code change gives no value for {len(missing)} nodes, "
-                                       f"such as {sorted(missing)[0]}")
-    path = spicerun.run_folder() / "settled.inc"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 
-def check_reproduced(name, again, vref_mid):
+def check_code(text, chosen):
+    code = spicerun.value(text, "code_chosen")
+    if code != chosen.code:
+        raise spicerun.SimulationError(f"the deck moved to code {code:g}, the trim law gives {chosen.code}")
+
+
+def check_reproduced(again, vref_mid):
+    # The sample's mismatch must survive alterparam and reset
     if abs(again - vref_mid) > REPRODUCE_V:
-        raise spicerun.SimulationError(f"the {name} process gives {again:.9f} V at mid code, "
-                                       f"{(again - vref_mid) * 1e6:.3f} uV from the first")
+        raise spicerun.SimulationError(f"mid code after the resets gives {again:.9f} V, "
+                                       f"{(again - vref_mid) * 1e6:.3f} uV from the measurement")
 
 
-def check_drift(settled):
-    drift = float(np.ptp(settled.vref))
-    if drift > DRIFT_V:
-        raise spicerun.SimulationError(f"VREF still moves by {drift * 1e6:.3f} uV at the end of the code change")
-
-
-def check_settled(settled, trimmed):
-    if abs(settled.vref[-1] - trimmed) > SETTLED_V:
-        raise spicerun.SimulationError(f"the operating point at the chosen code gives {trimmed:.9f} V, "
-                                       f"{(trimmed - settled.vref[-1]) * 1e6:.3f} uV from the settled transient")
+def check_law(trimmed, chosen):
+    # A false operating point at the chosen code (op-amp inputs balanced,
+    # VREF a few percent off) lies far outside the law's spread of steps
+    if abs(trimmed / chosen.predicted - 1) > LAW_LIMIT:
+        raise spicerun.SimulationError(f"the operating point at code {chosen.code} gives {trimmed:.9f} V, "
+                                       f"{(trimmed / chosen.predicted - 1) * 100:+.3f} % from the trim law")
 
 
 # -----------------------------------------------------------------------------
@@ -174,21 +142,21 @@ def check_settled(settled, trimmed):
 # -----------------------------------------------------------------------------
 
 def main():
+    deck = circuit(pins(), code_nodesets(corner_nodesets())) + control()
+    text = spicerun.run("trim_tc", deck)
+
     # Tester's measurement and code
-    vref_mid = measure()
+    vref_mid = trim.read_measurement(text, "vref_mid")
     print(f"vref_untrimmed_v = {vref_mid:.7f}")
     print(f"untrimmed_error_pct = {(vref_mid / VR0_TYPICAL - 1) * 100:.4f}")
 
     chosen = trim.choose_code(vref_mid, VR0_TYPICAL)
+    check_code(text, chosen)
+    check_reproduced(spicerun.value(text, "vref_mid_again"), vref_mid)
     print(f"code = {chosen.code}")
 
-    # Code change, then the sweeps from the settled state
-    text, settled = change_code(chosen.code)
-    check_reproduced("second", spicerun.value(text, "vref_mid_again"), vref_mid)
-
-    text = sweep(chosen.code, write_nodesets(chosen.code, settled))
     trimmed = spicerun.value(text, "vref_27c")
-    check_settled(settled, trimmed)
+    check_law(trimmed, chosen)
     print(f"trimmed_error_pct = {(trimmed / VR0_TYPICAL - 1) * 100:.4f}")
 
     hot = load_sweep("hot.txt")

@@ -102,6 +102,30 @@ PTAT term alone, and the code that puts VREF at VR0 at 27 C is also the code
 of least drift. The ladder is graded so that each code moves VREF by
 0.135 % of VREF at code 15.5, and the codes span -2.1 % to +2.1 %.
 
+2.4 Brown-out reset and READY
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up block contains a supply monitor. A bandgap comparator of
+npn13G2 (two units against sixteen, in Brokaw form) compares a rhigh divider
+of VDD with about 1.2 V, so its thresholds stay within a few hundred
+millivolts over process, temperature and mismatch. Below the falling
+threshold the reset is asserted: VREF is pulled to VSS, M6's gate is held at
+VDD and the injector is off. The reset lets go 2 to 5 us after the supply
+passes the rising threshold, timed by 1.2 MOhm of rppd into 5 pF, and any
+reset empties that capacitor at once, so every release restarts the macro
+on a settled supply as a fresh power-up. The comparator needs about a
+microsecond to decide, so a supply that falls two PMOS thresholds below the
+timing capacitor's charge resets the macro at once. While the injector runs
+after a release, a weak kick draws M6's gate down so that the loop takes
+over before the bias mirror is up.
+
+READY rises once the reset, the injector (sensed by a replica), the
+op-amp's headroom limiter and a fast-drop sensor have stayed idle for a
+settling delay of 3.1 MOhm of rhigh into 4 pF, and falls at once when any
+of them acts. READY says that the loop regulates. It does not bound the
+excursion of VREF on fast supply steps that stay above the thresholds,
+which section 5.1 gives against the step's slope.
+
 3 Pins
 ------
 
@@ -129,6 +153,11 @@ The macro's pins are listed below.
      - trim code, static CMOS levels of VDD and VSS, TRIM4 the most
        significant; code 16 (TRIM4 high) is the mid code, code 31 the
        highest VREF
+   * - READY
+     - output
+     - high (VDD) while the reference regulates; low during the brown-out
+       reset, the start-up, headroom limiting, a fast supply drop and the
+       settling delay after them. CMOS level of VDD into up to 50 fF
 
 4 Operating conditions
 ----------------------
@@ -388,15 +417,20 @@ ABBA quad in the core. The matching of the other blocks is listed below.
        each end; each level-0 switch over its tap, each higher level over
        the pair that it selects; the bit buffers at the TRIM pins' edge
    * - vref_curv
-     - Qc's 64 units in an 8 by 8 array inside a ring of 36 dummies; R3 and
-       R4 as chains of equal segments with dummies; the ec mirror as one
-       row O O D O O; the Iconst OTA's pair and loads side by side
+     - Qc's 64 units in an 8 by 8 array inside a ring of 28 dummies of
+       Nx = 4, which abut the outer units; R3 and R4 as chains of equal
+       segments with dummies; the ec mirror as one row O O D O O; the
+       Iconst OTA's pair and loads side by side
    * - vref_bias
      - the Q3 mirror as one PMOS row (dummy, nbias, q3c, vcas, dummy); the
        rhigh trickle as 72 straight segments of 100 um
    * - vref_startup
-     - the rhigh pull-up as 28 straight segments of 100 um; detector and
-       injector under VREF's entry
+     - the monitor's npn13G2 as a 3 by 6 array with Q1's two units in the
+       middle; every resistor chain (pull-up, divider, emitter and tail,
+       READY delay in rhigh, stretch in rppd) as straight equal segments
+       side by side, with the four MIM capacitors over them; the
+       comparator's mirrors as matched rows; the MOS devices in three tiers
+       below a channel of Metal2 trunks
 
 Every block is clean in DRC and matches its schematic in LVS in its own
 configuration, and the project's own measurement of LU.b and the wide-metal
@@ -417,8 +451,8 @@ The drawn areas are listed below.
      - 116.0 by 144.0
      - 16,704
    * - vref_curv
-     - 133.8 by 115.7
-     - 15,481
+     - 146.4 by 115.7
+     - 16,939
    * - vref_bias
      - 50.0 by 119.9
      - 5,996
@@ -426,15 +460,19 @@ The drawn areas are listed below.
      - 188.7 by 23.4
      - 4,413
    * - vref_startup
-     - 24.6 by 104.4
-     - 2,568
+     - 210.2 by 191.7
+     - 40,291
    * - Sum of the blocks
      -
-     - 103,382 (0.103 mm2)
+     - 142,563 (0.143 mm2)
 
-The blocks alone take 0.103 mm2 of the 0.11 mm2 budget of the drawn macro.
-The macro's own area, with the VDD and VSS ring and the routes between the
-blocks, is set when it is assembled.
+The blocks alone take 0.143 mm2, over the 0.11 mm2 budget of the drawn
+macro. The start-up block grew from 2,568 um2 with the supply monitor and
+READY: its resistor field (about 14 mm of rhigh and 2.3 mm of rppd) sets
+about 12,000 um2, and its three device tiers and an empty region beside the
+npn array take the rest. A denser placement of those tiers is open (section
+12). The macro's own area, with the VDD and VSS ring and the routes between
+the blocks, is set when it is assembled.
 
 .. figure:: vref_core_layout.png
 

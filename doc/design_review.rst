@@ -447,8 +447,161 @@ that builds it covers each with a test.
      - Every sample judged with the model and a comparator model; one
        transistor search per corner with the logic in d_cosim.
 
-8 Open items
-------------
+8 Review of stage 4, as landed at first
+---------------------------------------
+
+CI was run again on a clean clone, and brown-out cases of other depths,
+hold times and edges were run with the blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The grid's dips to 0 to 1.0 V held 2 us with 1 us edges peaked 67 to
+       93 % above final, and other holds and edges 10 to 49 %.
+     - serious
+     - The brown-out reset of section 9 (datasheet section 2.4): every dip
+       below the falling threshold restarts the macro as a fresh power-up.
+     - Rows brownout_fast_short, brownout_fast_long, brownout_slow_short
+       and brownout_slow_long (peak, settle, READY) and brownout_vdip at
+       every corner.
+   * - U2
+     - CI took 2,971 s on 8 cores, and its benches about 23,000 CPU-seconds.
+     - serious
+     - One ngspice process a trim sample with DC steps in place of the
+       code-change transient, and shorter runs where no case is lost; the
+       README records the CPU time of make test.
+     - The CI run named in the README.
+   * - U3
+     - The circuit faults patched only schematics of drawn blocks, so only
+       LVS caught them.
+     - moderate
+     - mirror_diode_on_d1 and ec_mirror_one_to_three patch the schematic
+       and the layout script alike, with build = "make layout", so LVS
+       matches and a bench must catch the slip.
+     - Rows opamp_vref_mid_code (signoff/vref_opamp.toml) and
+       curvature_current_match (signoff/vref.toml).
+
+9 Review of the plan of the brown-out reset
+-------------------------------------------
+
+The plan's brown-out reset and READY flag were reviewed before they were
+built. Each fix was taken into the plan and then built as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - On a 1 ms ramp READY rose near 2.1 V while the loop regulated only
+       from 2.2 V, and a dip to 2.0 V held 100 us kept READY high.
+     - serious
+     - READY needs the limiter idle for its settling delay and falls when
+       the limiter's hold node rises, when the injector runs, when the
+       reset comes, and when the supply falls fast by one PMOS threshold.
+     - Rows ready_error_ramp_1ms, ready_error_ramp_10us,
+       ready_error_ramp_1us, ready_error_restart and the four grid READY
+       rows at every corner.
+   * - B2
+     - A dip from 3.3 V to 2.5 V with 1 us edges resets nothing, and VREF
+       moves by more than 1 % while READY stays high.
+     - serious
+     - READY means that the loop regulates. Its rows judge ramps, resets,
+       restarts and holds, and the datasheet gives VREF's excursion against
+       the supply's slope for steps that stay above the thresholds.
+     - Bench supply_steps (datasheet section 5.1) and its row
+       reset_in_supply_range.
+   * - B3
+     - The reset let go partway up a fast return, and a V-shaped dip just
+       below the falling threshold gave a reset too short to discharge VREF.
+     - serious
+     - The reset is held 2 to 5 us after the supply passes its rising
+       threshold, by an rppd and MIM timer that any reset empties at once.
+       A V-shaped dip 50 mV below the falling threshold leaves no reset at
+       all (failure note 28) and the limiter holds it.
+     - Rows bor_stretch (40 samples a corner), brownout_vdip peak, settle
+       and READY; brownout_vdip_stretch stands open with three attempts.
+
+10 Review of the built supply monitor
+------------------------------------
+
+The monitor departs from the plan: its threshold is a bandgap comparator of
+npn13G2 rather than rhigh and hv MOS alone, because MOS thresholds move by
+about 1 V over the corners against the 1.2 V window between 1.6 V falling
+and 2.8 V rising. It also gained a fast-fall path, a start-up kick and a
+fast-drop sensor for READY. One reviewer who had no part in it read the
+specification, the plan and the change, and ran cases of its own on the
+start-up block's schematic with every other block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A V-shaped dip to 50 mV below the falling threshold leaves no reset,
+       and VREF peaks 6.18 % above final at slow_cold with 1 us edges.
+     - serious
+     - None found (failure note 28, four attempts).
+     - Rows brownout_vdip_stretch and brownout_vdip_peak, in the pending
+       list.
+   * - F2
+     - A dip to 2.0 V held 2 us at slow_cold: READY stays high 0.68 us
+       after the bottom while VREF is 2.3 to 2.6 % off.
+     - serious
+     - None found (failure note 32, three attempts).
+     - Row brownout_fast_short_ready, in the pending list.
+   * - F3
+     - A return that stops at 2.22 V for 30 us and then steps to 3.0 V in
+       1 us: the reset lets go at 2.22 V and the last edge moves VREF by
+       1.95 % with READY high.
+     - minor
+     - None; a step above the thresholds, which READY does not bound
+       (B2). The datasheet gives the excursion against the slope.
+     - Bench supply_steps.
+   * - F4
+     - The step row judged 0.2 V and 0.5 V steps, not the 0.6 V step from
+       3.6 V to 3.0 V.
+     - minor
+     - The bench steps by 0.2, 0.6 and 0.8 V.
+     - Row reset_in_supply_range.
+   * - F5
+     - The V-dip bench found its threshold on a 1 ms triangle, which
+       reads the falling threshold 85 mV low at slow_cold.
+     - minor
+     - The V-dip bench uses the threshold bench's triangle (2 ms each way).
+     - Bench brownout_vdip.
+   * - F6
+     - The kick draws 1.44 to 1.55 uA, not a few hundred nA as described.
+     - minor
+     - The description was corrected.
+     - Failure note 27.
+
+The reviewer found these held: no reset on steps from 3.6 V down to 2.4 V
+with 0.3 to 10 us edges at fast_hot (start-up block alone), no reset and
+READY high on a 3.6 V to 3.0 V step in 1 us at fast_hot (VREF -1.0 to
++0.4 %), the kick's overshoot at typical, -40 C and 3.6 V (0.23 %), at
+fast_hot and -40 C (0.24 %) and at slow_cold and 3.6 V on five samples
+(0.21 to 0.25 %), and the grid's dips to 0 to 1.5 V at slow_cold (READY
+error at most 0.0044 %).
+
+11 Open items
+-------------
 
 The pending list holds the brown-out cases of T1 that stay open (dips to
 0 to 1.0 V with 1 us edges held 2 us) and the curvature branch's extraction

@@ -348,8 +348,11 @@ In attempt 5 the capacitor pushed hold below ground on the falling edge, so
 the switch was on through the dip. Attempts 2 and 4 show that vcg must
 neither be discharged while VREF is still up nor slowed while it is down,
 so a fix needs a signal of the core's own state, which the op-amp does not
-have. The rows brownout_fast_short_peak stay open with the built design's
-figures.
+have. The brown-out reset in the start-up block supplies that signal: every return from
+a dip below its falling threshold now restarts the macro as a fresh
+power-up, and the dips to 0 to 1.5 V with 1 us edges held 2 us peak under
+1 % (brownout_fast_short_peak, scratch runs of the start-up block's
+schematic with every other block extracted).
 
 19 Low-frequency noise after the load mirror's enlargement
 ----------------------------------------------------------
@@ -439,13 +442,201 @@ and sample (limit 20 us) and a stretch row at 10 us.
 
 With every block extracted, the DC operating points of the code sweep, the
 trim bench and the model bench failed at typ: Newton, gmin stepping, source
-stepping and the transient fallback all stopped, even from nodesets of
-every node of a settled power-up of the same netlists. The core with any
-one other block extracted converged, but the core with the curvature branch
-did not. The branch's drawn dummy ring extracts as 36 npn13G2 of Nx=1 with
-every terminal on vss; with those instances removed from a copy of the
-netlist, or given Nx=4, the operating point converged in 0.7 s, and giving
-every npn selft=0 did not help. The core's own dummies extract as Nx=4
-only. The whole circuit's rows therefore simulate the curvature branch from
-its schematic, the branch's own configuration simulates it extracted, and
-the item stands in the pending list until the ring is redrawn.
+stepping and the transient fallback all stopped. The curvature branch's
+dummy ring extracted as 36 npn13G2 of Nx=1 with every terminal on vss.
+
+The extracted netlist carries no selft, so every extracted npn13G2 has
+self-heating on, and a shorted npn13G2 of Nx=1 gives NaN at zero bias
+("The temperature limiting function received NaN"). A deck of one such
+device shows it at Nx=1, 1.2 and 1.5 and with 1 mV on the base, and not at
+Nx=2, 3, 4 or 8, with selft=0, or with the base at 0.3 V. In the whole
+circuit the NaN reached every node. The core never met it because its
+shorted Nx=1 dummies share their nets with its Nx=4 dummies and are written
+as Nx=4 devices. In a copy of the code sweep's netlist, one operating point
+failed after 9.7 s as extracted and converged in 0.9 s with the 36 dummies
+given either selft=0 or Nx=4. An earlier entry here said that selft=0 did
+not help; that run gave selft=0 to every npn of the schematics, not to the
+extracted dummies.
+
+The ring was redrawn with Nx=4 dummies, six in the bottom and top rows and
+one at each end of the eight Qc rows, abutting the outer units as the units
+abut each other. It extracts as 28 npn13G2 of Nx=4, and the block grew from
+133.8 by 115.7 um to 146.4 by 115.7 um. The code sweep at typ then ran in
+31 s with the branch extracted, with steps of 0.133 to 0.138 %.
+
+24 Supply monitor thresholds spread by its mirrors
+--------------------------------------------------
+
+The first cut of the brown-out comparator compared Q1's and Q2's currents
+through PMOS copies of 0.5 by 4 um and an NMOS mirror of 1 by 4 um, at about
+70 nA a side. On 40 mismatch samples its rising threshold spread from 1.94 V
+to 2.64 V at slow_cold and its falling threshold came down to 1.68 V (bor
+bench, scratch runs). In weak inversion a few millivolts of threshold
+mismatch in those small devices is tens of percent of current, which moves
+the trip by more than the npn pair does. The mirror devices are now 2 by
+16 um and 4 by 16 um, and Q1 is two units against sixteen of Q2, so that the
+10 % area mismatch of a single npn13G2 averages over more units. The rising
+threshold then spans 2.14 V to 2.67 V over 40 samples at every corner (1 ms
+triangle, before note 30's slower one).
+
+25 READY shorted VREF to ground
+-------------------------------
+
+In the first cut of READY, a replica of the injector (gate on the injector's
+gate node, source on VREF) discharged the settling capacitor directly, next
+to the NMOS that the limiter's hold node drives. With the limiter on, that
+NMOS held the capacitor at ground, the replica then conducted from VREF into
+it, and the macro rested with VREF at 0.12 V at typ (ramp10us, scratch run).
+The replica now drives a sense node of its own, loaded by a 0.5 by 40 um
+PMOS, whose inverter discharges the capacitor. An earlier sense, the
+injector's gate node read by an NMOS, never let READY rise at fast_hot,
+because that node rests at 0.63 V in regulation there.
+
+26 Comparator too slow for a dip with 1 us edges
+------------------------------------------------
+
+With the reset built, a dip to 0.5 V with 1 us edges held 2 us still lifted
+VREF 96 % above final at typ (brownout_fast_short, scratch run). The
+comparator, at about 70 nA a side, had not left its "supply good" state
+when the supply reached the bottom: its output node slews at about 0.4 V/us
+near the threshold. Capacitors across the divider (so that its tap follows
+the supply) and from the tap to the emitters did not speed it up. A
+fast-fall path was added: two PMOS in series from the 5 pF timing capacitor,
+gated by VDD, pull the comparator's output low once the supply falls two
+thresholds below the charge of that capacitor. The same dip then peaks at
+0.46 % at typ, and every dip of the grid to 1.5 V and below resets. V-shaped
+dips to 50 mV below the falling threshold still leave no reset (note 28).
+
+27 Start-up after the reset at slow_cold
+----------------------------------------
+
+After the reset lets go, M6's gate starts at VDD, and at slow_cold the
+first stage, biased from Q3 before the core conducts, brought it down at
+about 0.1 V/us. VREF rested near 0.85 V on the injector for 10 us, and was
+within 1 % 15.1 us after the release (ramp10us, slow_cold, scratch run),
+against the 10 us budget of the release. A kick was added: while the
+injector runs and the reset is off, an NMOS switch and a long NMOS draw M6's
+gate down with about 1.5 uA. Its strength was set by the runs below (ramp10us, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Kick limiter (w by l, um)
+     - Release to within 1 %, slow_cold
+     - VREF peak above final
+   * - none
+     - 15.1 us
+     - 0.16 %
+   * - 0.5 by 20
+     - 9.1 us
+     - 164 % (slow_cold), 183 % (typ)
+   * - 0.5 by 60
+     - 8.0 us
+     - 80 % (slow_cold)
+   * - 0.5 by 80
+     - 9.1 us
+     - 12.5 % (slow_cold)
+   * - 0.5 by 90
+     - 7.8 us
+     - 4.8 % (slow_cold at 3.6 V)
+   * - 0.5 by 100 (built)
+     - 9.5 us, 8.5 to 10.1 us over 40 samples
+     - 0.26 % (slow_cold at 3.6 V), 0.24 % over 40 samples
+
+A stronger kick leaves M6's gate low when the injector lets go, and the
+starved first stage cannot pull it back before VREF passes its final value.
+The built kick has about 25 % of current in hand before that edge at the
+slow cold corner, where the kick is weakest and the bias is most starved.
+
+28 V-shaped dips just below the falling threshold leave no reset
+----------------------------------------------------------------
+
+A supply that dips to 50 mV below the falling threshold and returns at
+once spends about 60 ns (1 us edges) or 0.8 us (10 us edges) below the
+threshold, which the comparator cannot resolve, and the drop stays within
+two PMOS thresholds, so the fast-fall path does not act either. The headroom
+limiter holds such a dip as it holds the grid's dips to 1.5 V and 2.0 V, but
+at slow_cold VREF then peaks 6.2 % above final on the 1 us edges (typ
+4.2 %, fast_hot 3.6 %), against 5 %. The rows brownout_vdip_stretch and
+brownout_vdip_peak stay open with these attempts (scratch runs, the last two
+with every block but the start-up block extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Attempt (V-dip to 50 mV below the falling threshold)
+     - Reset, and VREF's peak where run
+   * - 1 Comparator alone, 70 nA a side, 1 by 4 um mirrors
+     - none at 1 us or 10 us edges, any corner
+   * - 2 As 1, with 0.5 pF MIM from the divider tap to each emitter node
+     - none
+   * - 3 Fast-fall path of two PMOS thresholds below the timing capacitor (built)
+     - none; it resets the grid's dips to 1.5 V and below. Peak 6.17 % at
+       slow_cold
+   * - 4 As 3, with M6's gate also held at VDD while the supply falls one
+       PMOS threshold below the timing capacitor (not built)
+     - none. Peak 6.17 % at slow_cold, 1.43 % at typ
+
+29 Stretch lengthened on a fast ramp
+------------------------------------
+
+On a 10 us supply ramp the reset let go 5.4 us after the supply passed the
+rising threshold, against 2 to 5 us, because the divider's 24 MOhm and the
+parasitic capacitance of its rhigh segments delayed its tap by several
+microseconds. MIM capacitors across both halves of the divider, in the ratio
+of their resistances, make the tap follow the supply.
+
+30 Hysteresis inflated by the comparator's delay
+------------------------------------------------
+
+On the first threshold bench (0 to 3.6 V and back in 1 ms) the hysteresis
+came out at 292 to 349 mV over 40 samples at typ and slow_cold, against at
+most 300 mV, although the divider's shorted segments set about 80 mV. With
+the hysteresis switch held off the comparator still tripped at 1.28 V of tap
+voltage rising and 1.17 V falling, while a DC sweep of the tap at a fixed
+supply gave 1.23 V at 2.0, 2.3, 2.6 and 3.3 V. The comparator needs about
+12 us to decide near its threshold, and at 7.2 mV/us that adds about 90 mV
+to each threshold. The bench now ramps in 2 ms each way, as the plan allows
+(1 ms or slower), and the hysteresis segments were cut from four to three:
+152 to 191 mV without mismatch.
+
+31 Time step too small after the reset in the brown-out grid
+------------------------------------------------------------
+
+With the reset built, a dip to 0 V with 1 us edges stopped with a time step
+too small in a core npn13G2 at the reset's release (brownout_fast_short,
+typ and slow_cold). The grid, V-dip, step, threshold, overshoot, start-up,
+supply and function benches now use trtol=1, as the ramp benches do
+(note 21). The overshoot bench had stopped the same way at slow_cold.
+
+32 READY late on a dip that only the limiter sees
+-------------------------------------------------
+
+At slow_cold a dip to 2.0 V with 1 us edges lies above the falling
+threshold (1.89 to 2.05 V over samples) but below the supply at which VREF
+leaves 1 % (2.14 V). Only the headroom limiter can drop READY there, and its
+hold node takes about 0.6 us to rise, so READY stays high for 0.68 us after
+the bottom of the dip while VREF is 2.3 to 2.6 % off (brownout_fast_short,
+slow_cold). The row brownout_fast_short_ready stays open with these
+attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Attempt (dip to 2.0 V, 1 us edges, held 2 us, slow_cold)
+     - READY's fall after the bottom, VREF error while high
+   * - 1 READY's capacitor discharged by the hold node's NMOS alone
+     - 0.68 us, 2.59 %
+   * - 2 As 1, with a fast-drop sensor one PMOS threshold below the timing
+       capacitor (built)
+     - 0.68 us, 2.60 % (the sensor drops READY on the dips to 1.5 V and
+       below, where the first cut left 18.6 %)
+   * - 3 As 2, with READY's output stage gated by the hold node directly
+       (not built)
+     - 0.75 us, later than 2
+
+With a slow fall (3.0 V to 1.5 V in 1 ms at slow_cold) READY falls at
+2.158 V, 15 mV of supply before VREF leaves 1 %.

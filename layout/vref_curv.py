@@ -18,21 +18,24 @@ TOP_METAL1 = (126, 0)
 # Qc array
 # -----------------------------------------------------------------------------
 # Nx=1 units abut at the pSD pitch. The 8 x 8 Qc units sit inside a ring of
-# dummies whose C, B and E are shorted to vss.
-ARRAY_SIZE      = 10
+# Nx=4 dummies whose C, B and E are shorted to vss. Shorted Nx=1 dummies
+# would extract as Nx=1 devices with self-heating on, which gives NaN at zero
+# bias in ngspice, and the whole circuit's operating point then fails.
+QC_SIZE         = 8
+RING_ROW        = 6         # dummies in the bottom and top rows
 NPN_PITCH_X     = 6.7
 NPN_PITCH_Y     = 7.11
-NPN_BOX         = (-3.35, -3.33, 3.35, 3.78)
-NPN_BAR_SPAN    = (-0.975, 0.975)
+NPN_BOX         = {1: (-3.35, -3.33, 3.35, 3.78), 4: (-3.35, -3.33, 8.9, 3.78)}
+NPN_BAR_SPAN    = {1: (-0.975, 0.975), 4: (-0.975, 6.525)}
 COLLECTOR_Y     = (1.02, 1.25)
 BASE_Y          = (-1.26, -1.02)
 EMITTER_HALF    = 0.3
 DUMMY_Y         = (-1.26, 1.46)
-DUMMY_STRAP     = (-0.4, 0.6)
 TIE_GAP_X       = 1.0       # tie ring Activ to the npn pSD edge, as in the core
 TIE_GAP_Y       = 1.5
-ARRAY_X         = -NPN_BOX[0] + TIE_GAP_X + 0.78
-ARRAY_Y         = -NPN_BOX[1] + TIE_GAP_Y + 0.78
+DUMMY_SPAN      = NPN_BOX[4][2] - NPN_BOX[4][0]
+ARRAY_X         = -NPN_BOX[1][0] + DUMMY_SPAN + TIE_GAP_X + 0.78
+ARRAY_Y         = -NPN_BOX[1][1] + NPN_PITCH_Y + TIE_GAP_Y + 0.78
 
 # Vertical Metal3 tracks in the gap between columns 4 and 5
 TRACKS = {"qc": -1.1, "vb": 0.0, "ec": 1.1}
@@ -131,43 +134,49 @@ class Curv(kit.RoutedBlock):
 # Qc array
 # =============================================================================
 def unit_centre(column, row):
+    """Centre of Qc unit (column, row), both counted from 0."""
     return ARRAY_X + NPN_PITCH_X * column, ARRAY_Y + NPN_PITCH_Y * row
 
 
 def draw_array(block):
     """Qc units, dummy ring, substrate ties and tracks; returns the array box."""
     npn = block.pcell("npn13G2", Nx=1)
-    last = ARRAY_SIZE - 1
-    left, bottom = unit_centre(0, 0)
-    right, top = unit_centre(last, last)
-    tie_left = left + NPN_BOX[0] - TIE_GAP_X - 0.78
-    tie_right = right + NPN_BOX[2] + TIE_GAP_X
-    tie_bottom = bottom + NPN_BOX[1] - TIE_GAP_Y - 0.78
-    tie_top = top + NPN_BOX[3] + TIE_GAP_Y
+    dummy = block.pcell("npn13G2", Nx=4)
+    last = QC_SIZE - 1
+    rows = [ARRAY_Y + NPN_PITCH_Y * row for row in range(-1, QC_SIZE + 1)]
 
-    for row in range(ARRAY_SIZE):
-        for column in range(ARRAY_SIZE):
+    # Side dummies abut the outer Qc units as the units abut each other
+    dummy_left = ARRAY_X + NPN_BOX[1][0] - NPN_BOX[4][2]
+    dummy_right = unit_centre(last, 0)[0] + NPN_BOX[1][2] - NPN_BOX[4][0]
+    tie_left = dummy_left + NPN_BOX[4][0] - TIE_GAP_X - 0.78
+    tie_right = dummy_right + NPN_BOX[4][2] + TIE_GAP_X
+    tie_bottom = rows[0] + NPN_BOX[4][1] - TIE_GAP_Y - 0.78
+    tie_top = rows[-1] + NPN_BOX[4][3] + TIE_GAP_Y
+
+    for row in range(QC_SIZE):
+        for column in range(QC_SIZE):
             block.place(npn, *unit_centre(column, row))
 
     # Qc rows, strapped across the eight units
-    for row in range(1, last):
-        x1 = unit_centre(1, row)[0] + NPN_BAR_SPAN[0]
-        x2 = unit_centre(last - 1, row)[0] + NPN_BAR_SPAN[1]
+    for row in range(QC_SIZE):
+        x1 = ARRAY_X + NPN_BAR_SPAN[1][0]
+        x2 = unit_centre(last, row)[0] + NPN_BAR_SPAN[1][1]
         y = unit_centre(0, row)[1]
         block.rect(METAL1, x1, y + COLLECTOR_Y[0], x2, y + COLLECTOR_Y[1])
         block.rect(METAL1, x1, y + BASE_Y[0], x2, y + BASE_Y[1])
         block.rect(METAL2, x1, y - EMITTER_HALF, x2, y + EMITTER_HALF)
 
-    # Dummy ring, C, B and E shorted in Metal1 and tied to vss
-    for row in (0, last):
-        y = unit_centre(0, row)[1]
+    # Dummy ring, C, B and E shorted in Metal1 out to the tie ring
+    pitch = (dummy_right - dummy_left) / (RING_ROW - 1)
+    for y in (rows[0], rows[-1]):
+        for index in range(RING_ROW):
+            block.place(dummy, dummy_left + pitch * index, y)
         block.rect(METAL1, tie_left + 0.14, y + DUMMY_Y[0], tie_right + 0.64, y + DUMMY_Y[1])
-    for column in (0, last):
-        x = unit_centre(column, 0)[0]
-        for row in range(1, last):
-            y = unit_centre(column, row)[1]
-            block.rect(METAL1, x + NPN_BAR_SPAN[0], y + DUMMY_Y[0], x + NPN_BAR_SPAN[1], y + DUMMY_Y[1])
-        block.rect(METAL1, x + DUMMY_STRAP[0], bottom + DUMMY_Y[0], x + DUMMY_STRAP[1], top + DUMMY_Y[1])
+    for y in rows[1:-1]:
+        block.place(dummy, dummy_left, y)
+        block.place(dummy, dummy_right, y)
+        block.rect(METAL1, tie_left + 0.14, y + DUMMY_Y[0], dummy_left + NPN_BAR_SPAN[4][1], y + DUMMY_Y[1])
+        block.rect(METAL1, dummy_right + NPN_BAR_SPAN[4][0], y + DUMMY_Y[0], tie_right + 0.64, y + DUMMY_Y[1])
 
     # Substrate tie ring
     height = tie_top - tie_bottom - 1.78
@@ -177,11 +186,11 @@ def draw_array(block):
     for y in (tie_bottom, tie_top):
         block.place(block.pcell("ptap1", w=f"{tie_right - tie_left + 0.78:.2f}u", l="0.78u"), tie_left, y)
         block.rect(METAL1, tie_left, y + 0.14, tie_right + 0.78, y + 0.64)
-    block.tap("vss", unit_centre(2, 0)[0] + NPN_PITCH_X / 2, tie_bottom + 0.39)
+    block.tap("vss", unit_centre(1, 0)[0] + NPN_PITCH_X / 2, tie_bottom + 0.39)
 
     # Tracks: a via on every Qc row to its strip
-    gap_x = unit_centre(4, 0)[0] + NPN_PITCH_X / 2
-    for row in range(1, last):
+    gap_x = unit_centre(3, 0)[0] + NPN_PITCH_X / 2
+    for row in range(QC_SIZE):
         y = unit_centre(0, row)[1]
         block.tap("qc", gap_x + TRACKS["qc"], y + sum(COLLECTOR_Y) / 2)
         block.tap("vb", gap_x + TRACKS["vb"], y + sum(BASE_Y) / 2)
@@ -370,9 +379,10 @@ def build(tracks):
     """The whole block with room for the given number of channel tracks."""
     block = Curv()
 
-    # Upper band: array, R4, R3 with XCC above it
+    # Upper band: array, R4, R3 with XCC above it. R4 stands 3 um off the
+    # array to keep its r4 drop clear of the tail drop from the PMOS row.
     array = draw_array(block)
-    r4 = draw_chain(block, array.right + 1.5, 0.0, 2.0, 64.24, 10, "r4", "vss")
+    r4 = draw_chain(block, array.right + 3.0, 0.0, 2.0, 64.24, 10, "r4", "vss")
     r3 = draw_chain(block, r4.right + 1.0, 0.0, 2.0, 36.75, 4, "ec", "e")
     draw_cap(block, r3.left, r3.top + 2.5)
 

@@ -76,7 +76,7 @@ CHANNEL_GAP = 0.6
 # order, and nets whose spans keep apart share a track. d1 and d2 take
 # neighbouring tracks. Port trunks reach the right edge, which faces the core.
 TRUNKS = ["s6", "vdd", "q3c", "d1", "d2", "out", "tail", "vcg", "hold", "hos", "mid", "s1", "s2", "nbias", "vss"]
-PORTS  = ["vdd", "vss", "tail", "d1", "d2", "out", "nbias", "q3c"]
+PORTS  = ["vdd", "vss", "tail", "d1", "d2", "out", "nbias", "q3c", "hold"]
 
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5

@@ -50,6 +50,11 @@ SKIPPED = (".dt", ".s1", ".t", ".1")
 CORE = "xdut.xloop.xcore."
 CORE_NETS = {"q1c", "q2c", "q3col", "e2", "e3", "c2"}
 
+# Likewise inside the start-up block, whose drawn layout labels these nets
+START = "xdut.xloop.xstart."
+START_NETS = {"reset", "enable", "ok", "tm", "settle", "inj", "cmp", "b", "low", "drop",
+              "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "n2", "et", "e2", "notrdy"}
+
 
 def final_state(raw):
     lines = raw.read_text().split("\n")
@@ -80,6 +85,8 @@ def kept(name):
     net = name[2:-1]
     # Resistor joints and device internals are left out (spicerun.nodeset_allowed)
     if net.startswith(CORE) and net[len(CORE):] not in CORE_NETS:
+        return False
+    if net.startswith(START) and net[len(START):] not in START_NETS:
         return False
     return ((name == "v(vref)" or name.startswith("v(xdut.")) and spicerun.nodeset_allowed(net)
             and not net.endswith(SKIPPED))

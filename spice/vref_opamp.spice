@@ -16,7 +16,7 @@ xm1b d1 g1 tail vss sg13_hv_nmos w=20u l=5u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40
 * -----------------------------------------------------------------------------
 * Tail, load mirror, second stage and compensation
 * -----------------------------------------------------------------------------
-.subckt vref_opamp vdd vss tail d1 d2 out nbias q3c
+.subckt vref_opamp vdd vss tail d1 d2 out nbias q3c hold
 
 * tail, 2.5 uA from nbias
 xm5   tail  nbias vss  vss  sg13_hv_nmos w=2.5u l=4u  ng=1 as=0.95p ad=0.95p ps=5.76u  pd=5.76u

@@ -19,9 +19,11 @@ CORNER_NODESETS = {"slow_cold": "benches/nodeset_slow_cold.inc", "fast_hot": "be
 SWEEP_START = 25.0
 JUMP_V      = 1e-3
 
-# The ec mirror of the curvature branch, one of its four output units
-MIRROR = "@n.xdut.xloop.xcurv.xmo1.nsg13_hv_nmos[vdss]"
-EC     = "v(xdut.xloop.xcurv.ec)"
+# The ec mirror of the curvature branch: its first output unit, drain on ec,
+# gate on ng and source on vss. An extracted branch renumbers its devices, so
+# the unit is found in the cell netlist by its nets.
+MIRROR_NETS = ("ec", "ng", "vss")
+EC          = "v(xdut.xloop.xcurv.ec)"
 
 # Collector and emitter of Q1, Q2, Q3 and the Qc group
 VCE_PAIRS = (("xcore.q1c", "e"), ("xcore.q2c", "xcore.e2"), ("xcore.q3col", "xcore.e3"), ("xcurv.qc", "xcurv.ec"))
@@ -35,8 +37,9 @@ CIRCUIT = """
 vsupply supply 0 {{vdd}}
 rsupply supply vdd 10
 {pins}
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vref_top
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready vref_top
 cload vref 0 10p
+cready ready 0 50f
 """
 
 
@@ -54,8 +57,9 @@ rtrim3  0      trim3 1k
 rtrim2  0      trim2 1k
 rtrim1  0      trim1 1k
 rtrim0  0      trim0 1k
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 {dut}
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ready {dut}
 cload vref 0 10p
+cready ready 0 50f
 """
 
 # Nodes that a voltage source of POWERED sets
@@ -92,23 +96,40 @@ def corner_nodesets():
 # Temperature sweeps
 # -----------------------------------------------------------------------------
 
-def sweep(code, nodesets, name="trim_sweep"):
-    """The code at 27 C from NODESETS, then sweeps from 25 C up to 125 C and down to -40 C."""
-    deck = circuit(held_pins(code), nodesets) + f"""
-.control
-save v(vref) {EC} {MIRROR} {VCE_NODES}
+def mirror():
+    """Drain saturation voltage of the ec mirror's first output unit, as an ngspice vector."""
+    inside = False
+    for line in Path(spicerun.environment_value("SIGNOFF_NETLIST")).read_text().split("\n"):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "vref_curv"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and tuple(words[1:4]) == MIRROR_NETS and words[5] == "sg13_hv_nmos":
+            return f"@n.xdut.xloop.xcurv.{words[0]}.nsg13_hv_nmos[vdss]"
+    raise spicerun.SimulationError("the cell netlist holds no ec mirror unit (drain ec, gate ng, source vss)")
+
+
+def sweep_commands():
+    """Control lines of the operating point at 27 C and of both sweeps from 25 C."""
+    mirror_vdss = mirror()
+    return f"""save v(vref) {EC} {mirror_vdss} {VCE_NODES}
 option temp=27
 op
 let vref_27c = v(vref)
-let ec_headroom_27 = {EC} - {MIRROR}
+let ec_headroom_27 = {EC} - {mirror_vdss}
 print vref_27c ec_headroom_27
 wrdata vce27.txt {VCE_NODES}
 dc temp {SWEEP_START:g} {tc.HIGH:g} {tc.STEP:g}
-wrdata hot.txt v(vref) {EC} {MIRROR} {VCE_NODES}
+wrdata hot.txt v(vref) {EC} {mirror_vdss} {VCE_NODES}
 dc temp {SWEEP_START:g} {tc.LOW:g} {-tc.STEP:g}
-wrdata cold.txt v(vref) {EC} {MIRROR} {VCE_NODES}
-.endc
+wrdata cold.txt v(vref) {EC} {mirror_vdss} {VCE_NODES}
 """
+
+
+def sweep(code, nodesets, name="trim_sweep"):
+    """The code at 27 C from NODESETS, then sweeps from 25 C up to 125 C and down to -40 C."""
+    deck = circuit(held_pins(code), nodesets) + f"\n.control\n{sweep_commands()}.endc\n"
     return spicerun.run(name, deck)
 
 

@@ -21,11 +21,13 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulati
 
 
 # Nets that join two resistors and nothing else: the segments of the core's
-# chains, the bias and start-up strings and R4. The kit's resistor model gives
-# such a net no diagonal entry, and under the KLU solver a nodeset on it stops
-# the run ("KLU mode cannot create a new element"). The drawn core's joints
-# carry wiring capacitance and are named by place, so they pass.
-RESISTOR_JOINT = re.compile(r"(^|\.)(rt\d+|r3[a-c]|r4[a-i]|pull\d+|(r1|r2|r5|rl1|rl2|ra|rb|rt)_\d+)$")
+# chains, the bias and start-up strings, the supply monitor's dividers and
+# delay strings, and R4. The kit's resistor model gives such a net no diagonal
+# entry, and under the KLU solver a nodeset on it stops the run ("KLU mode
+# cannot create a new element"). The drawn core's joints carry wiring
+# capacitance and are named by place, so they pass.
+RESISTOR_JOINT = re.compile(r"(^|\.)(rt\d+|r3[a-c]|r4[a-i]|pull\d+|(rdt|rdm|rdh|rem|rtl|rst|rrd)\d+|"
+                            r"(r1|r2|r5|rl1|rl2|ra|rb|rt)_\d+)$")
 
 
 def nodeset_allowed(node):

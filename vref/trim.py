@@ -80,3 +80,20 @@ def bits(code):
     if not 0 <= code < CODES:
         raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
     return [(code >> bit) & 1 for bit in range(5)]
+
+
+def code_commands(measured, code, target, step=STEP):
+    """ngspice control lines that give vector CODE the code choose_code picks from vector MEASURED.
+
+    The window and residue checks stay with choose_code, which the bench runs
+    on the printed measurement and compares with this code.
+    """
+    return f"""let trim_centre = {measured} / (1 + {step!r} * ({MID_CODE} - 15.5))
+let {code} = floor(15.5 + ({target!r} / trim_centre - 1) / {step!r} + 0.5)
+if {code} lt 0
+  let {code} = 0
+end
+if {code} gt {CODES - 1}
+  let {code} = {CODES - 1}
+end
+"""

@@ -29,7 +29,10 @@ limiter turns the second stage off while the core lacks headroom at low VDD
 or while VREF is still low, which keeps VREF from overshooting during
 power-up and after most supply dips. A current limit in the
 second stage's source keeps it from driving VREF up while the core's error
-lags a fast supply edge.
+lags a fast supply edge. A brown-out reset in the start-up block holds the
+macro in its power-up state below about 2 V of supply and for 2 to 5 us
+after the supply is back, so every return from a deep dip restarts as a
+fresh power-up, and the output READY tells the chip when VREF regulates.
 
 ```
             VDD
@@ -52,13 +55,13 @@ The blocks are one file each under `spice/`, with their ports as follows.
 |---|---|---|
 | vref_core | Q1, Q2, Q3 (generated array), cascodes, R1, R2, R5, RL1, RL2, Ra, Rb and Rt as chains of unit rppd segments, op-amp input pair; drawn | vdd vss vref vb e vcas t0 c1 g1 tail d1 d2 vt q3c |
 | vref_pair | op-amp input pair, instanced in the core | g1 g2 tail d1 d2 vss |
-| vref_opamp | tail, load mirror, second stage with its current limit, current-buffer compensation (18 pF and 4 pF) with its bias clamped to VREF, headroom limiter gated by VREF | vdd vss tail d1 d2 out nbias q3c |
+| vref_opamp | tail, load mirror, second stage with its current limit, current-buffer compensation (18 pF and 4 pF) with its bias clamped to VREF, headroom limiter gated by VREF | vdd vss tail d1 d2 out nbias q3c hold |
 | vref_trim | graded 31-segment ladder, 5-level switch tree, bit buffers | vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 |
 | vref_curv | Qc, R3, R4, Iconst OTA and follower, ec mirror | vdd vss vref vb e vcas vt nbias ota_out fgate |
 | vref_bias | mirror of Q3's PTAT current, nbias, rhigh trickle, VCAS replica | vdd vss vref vcas q3c nbias |
-| vref_startup | self-biased start-up, rhigh and hv MOS | vdd vss vref |
-| vref_loop | every block wired, both loops open at a port pair | vdd vss amp_out vref ota_out fgate trim0..trim4 |
-| vref_top | the macro | VDD VSS VREF TRIM0..TRIM4 |
+| vref_startup | self-biased start-up, brown-out reset (npn13G2 bandgap comparator, rppd and MIM stretch), READY logic | vdd vss vref d1 hold ready |
+| vref_loop | every block wired, both loops open at a port pair | vdd vss amp_out vref ota_out fgate trim0..trim4 ready |
+| vref_top | the macro | VDD VSS VREF TRIM0..TRIM4 READY |
 
 The macro's pins are listed below.
 
@@ -68,6 +71,7 @@ The macro's pins are listed below.
 | VSS | supply | ground |
 | VREF | output | reference, 10 pF load |
 | TRIM4..TRIM0 | input | trim code, static, 3.3 V levels; code 16 (TRIM4 high) is mid code |
+| READY | output | high (VDD level) while VREF regulates; low during the brown-out reset, the start-up, headroom limiting, a fast supply drop and the settling delay after them; drives 50 fF |
 
 ## 2 Results
 
