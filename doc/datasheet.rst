@@ -115,9 +115,7 @@ passes the rising threshold, timed by 1.2 MOhm of rppd into 5 pF, and any
 reset empties that capacitor at once, so every release restarts the macro
 on a settled supply as a fresh power-up. The comparator needs about a
 microsecond to decide, so a supply that falls two PMOS thresholds below the
-timing capacitor's charge resets the macro at once. While the injector runs
-after a release, a weak kick draws M6's gate down so that the loop takes
-over before the bias mirror is up.
+timing capacitor's charge resets the macro at once.
 
 READY rises once the reset, the injector (sensed by a replica), the
 op-amp's headroom limiter and a fast-drop sensor have stayed idle for a
@@ -203,6 +201,11 @@ The macro is specified and verified over the conditions below.
      - 1
      -
      - kOhm
+   * - Load capacitance on READY
+     -
+     -
+     - 50
+     - fF
 
 The verification corners are listed below. Passives and the npn follow the
 kit's worst-case (wcs) and best-case (bcs) sets at the corners named after
@@ -647,17 +650,19 @@ needed, and a chip's own simulation of the macro needs the same.
    * - Integration
      - ``method=gear reltol=1e-4``, as in every run of the verification.
    * - Time step of a power-up
-     - With ngspice's default ``trtol=7``, a step limit of 0.2 us or less:
-       with 0.5 us or 1 us some mismatch samples stopped with a time step
-       too small at typ and slow_cold while the supply was under 0.6 V.
-       With ``.option trtol=1`` every sample of a 10 us ramp ran with no
-       step limit at every corner (40 samples a corner), and the peak
-       agreed with a 20 ns limit within 0.02 % of VREF (design failures,
-       note 21).
+     - ``.option trtol=1``, which every run of the verification sets. With
+       ngspice's default ``trtol=7`` a power-up needed a step limit of
+       0.2 us or less (design failures, note 21), and the reset's release
+       and the brown-out dips stopped with a time step too small in an
+       npn13G2 even with a 0.1 us limit (note 31). With ``trtol=1`` no step
+       limit is needed.
    * - Operating point
      - A DC operating point of the whole macro from zero does not converge
        at 3.6 V; start from a power-up transient, or give nodesets of a
-       settled power-up.
+       settled power-up. The start-up block's logic needs nodesets on its
+       labelled nets as well (``benches/nodeset.inc`` lists them): without
+       them the operating point at fast_hot stopped in gmin and source
+       stepping.
    * - Solver
      - KLU for transients and operating points of the extracted blocks
        (about 30 times faster than the sparse solver); the sparse solver
@@ -667,7 +672,13 @@ needed, and a chip's own simulation of the macro needs the same.
      - The schematics give every npn13G2 ``selft=0``. An extracted netlist
        writes them without it, so the kit's self-heating is on there. Each
        device dissipates under 1 uW, and turning it off changed no result
-       of the power-up runs.
+       of the power-up runs. A shorted npn13G2 of Nx = 1 with self-heating
+       on gives NaN at zero bias (design failures, note 23), so dummies are
+       drawn at Nx = 4.
+   * - READY
+     - The chip keeps its laser drivers off while READY is low. READY does
+       not bound VREF's excursion on fast supply steps that stay above the
+       thresholds; section 5.1 gives it against the step's slope.
 
 12 Open items
 -------------

@@ -539,8 +539,8 @@ built. Each fix was taken into the plan and then built as below.
 The monitor departs from the plan: its threshold is a bandgap comparator of
 npn13G2 rather than rhigh and hv MOS alone, because MOS thresholds move by
 about 1 V over the corners against the 1.2 V window between 1.6 V falling
-and 2.8 V rising. It also gained a fast-fall path, a start-up kick and a
-fast-drop sensor for READY. One reviewer who had no part in it read the
+and 2.8 V rising. It also gained a fast-fall path and a fast-drop sensor
+for READY, and for a while a start-up kick. One reviewer who had no part in it read the
 specification, the plan and the change, and ran cases of its own on the
 start-up block's schematic with every other block extracted.
 
@@ -587,29 +587,33 @@ start-up block's schematic with every other block extracted.
      - The V-dip bench uses the threshold bench's triangle (2 ms each way).
      - Bench brownout_vdip.
    * - F6
-     - The kick draws 1.44 to 1.55 uA, not a few hundred nA as described.
+     - The start-up kick draws 1.44 to 1.55 uA, not a few hundred nA as
+       described, and sits 25 % of current from an overshoot edge.
      - minor
-     - The description was corrected.
-     - Failure note 27.
+     - The kick was taken out after CI showed overshoots on samples and
+       restarts (failure note 27).
+     - Rows ramp_peak_mismatch, brownout_slow_short_peak and
+       brownout_slow_long_peak; startup_after_release in the pending list.
 
 The reviewer found these held: no reset on steps from 3.6 V down to 2.4 V
 with 0.3 to 10 us edges at fast_hot (start-up block alone), no reset and
 READY high on a 3.6 V to 3.0 V step in 1 us at fast_hot (VREF -1.0 to
 +0.4 %), the kick's overshoot at typical, -40 C and 3.6 V (0.23 %), at
 fast_hot and -40 C (0.24 %) and at slow_cold and 3.6 V on five samples
-(0.21 to 0.25 %), and the grid's dips to 0 to 1.5 V at slow_cold (READY
+(0.21 to 0.25 %), which CI later contradicted on other samples, and the grid's dips to 0 to 1.5 V at slow_cold (READY
 error at most 0.0044 %).
 
 11 Open items
 -------------
 
-The pending list holds the brown-out cases of T1 that stay open (dips to
-0 to 1.0 V with 1 us edges held 2 us) and the curvature branch's extraction
-in the whole circuit's rows (datasheet section 12), so signoff/vref.toml
-ends in SIGNOFF OPEN; the assembled macro's configuration stands open until
-the macro is built. The core's and every other block's configuration end in
-SIGNOFF PASS (CI run of commit 1b23461). The stretch rows of noise
-from 0.1 to 10 Hz and of the start-up time miss their bounds (failure notes
-19 and 22); they gate nothing. The whole circuit's DC solution is fragile in
+The pending list holds the V-shaped dips just below the falling threshold
+(F1 and B3's last case, failure note 28), READY's delay on a dip that only
+the limiter sees at slow_cold (F2, failure note 32) and the parts of the
+macro's assembly, so signoff/vref.toml ends in SIGNOFF OPEN and the
+assembled macro's configuration stands open until the macro is built. Every
+block's configuration ends in SIGNOFF PASS (CI run named in the README). The
+stretch rows of noise from 0.1 to 10 Hz miss their bounds (failure note
+19); they gate nothing. The whole circuit's DC solution is fragile in
 ngspice, so the small-signal benches hold their operating points from a
-power-up (failure note 11).
+power-up (failure note 11), and the start-up block's labelled nets carry
+nodesets too.

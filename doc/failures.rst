@@ -516,7 +516,7 @@ about 0.1 V/us. VREF rested near 0.85 V on the injector for 10 us, and was
 within 1 % 15.1 us after the release (ramp10us, slow_cold, scratch run),
 against the 10 us budget of the release. A kick was added: while the
 injector runs and the reset is off, an NMOS switch and a long NMOS draw M6's
-gate down with about 1.5 uA. Its strength was set by the runs below (ramp10us, no mismatch).
+gate down with about 1.5 uA. Its strength was tried in the runs below (ramp10us, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -540,14 +540,21 @@ gate down with about 1.5 uA. Its strength was set by the runs below (ramp10us, n
    * - 0.5 by 90
      - 7.8 us
      - 4.8 % (slow_cold at 3.6 V)
-   * - 0.5 by 100 (built)
+   * - 0.5 by 100 (built, then taken out)
      - 9.5 us, 8.5 to 10.1 us over 40 samples
-     - 0.26 % (slow_cold at 3.6 V), 0.24 % over 40 samples
+     - 0.26 % (slow_cold at 3.6 V), 0.24 % over 40 samples; 7.99 % on one
+       of 40 samples and 49 % on a restart in CI
 
 A stronger kick leaves M6's gate low when the injector lets go, and the
 starved first stage cannot pull it back before VREF passes its final value.
-The built kick has about 25 % of current in hand before that edge at the
-slow cold corner, where the kick is weakest and the bias is most starved.
+The 0.5 by 100 um kick had about 25 % of current in hand before that edge
+at the nominal slow cold corner, but not across mismatch and restarts: in
+the CI run of commit 7df7ba2 (start-up block extracted) 6 of 120 samples of
+the 10 us ramp peaked above 5 % (7.99 % at slow_cold sample 22), and the
+restarts after dips to 0.5 V and 1.5 V with 10 us edges peaked 31 to 49 %
+at slow_cold. The kick was taken out. The release then takes up to about
+15 us at slow_cold, and the row startup_after_release stays open with the
+attempts above.
 
 28 V-shaped dips just below the falling threshold leave no reset
 ----------------------------------------------------------------

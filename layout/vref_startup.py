@@ -148,17 +148,13 @@ NMOS_ANALOG = [
      ("xmn2", 4.0, 16.0, 1, "cmp", "n2", "vss"),
      ("xlown", 1.0, 1.0, 1, "low", "cmp", "vss")],
 ]
-NMOS_KICK = [
-    [("xkick2", 0.5, 100.0, 1, "kick", "resetb", "vss"),
-     ("xkick1", 1.0, 1.0, 1, "d1", "injb", "kick")],
-]
 
 # Tiers from the channel down, each with the metal of its drops. A deeper
 # tier rises on a higher metal, so its drops pass over the tiers between.
 #   drop metal  left edge  parts side by side: (kind, groups, wells of their own)
 TIERS = [
     ("Metal3", 2.2, [("n", NMOS_LOGIC + NMOS_ANALOG, [])]),
-    ("Metal4", 3.2, [("n", NMOS_KICK, []), ("p", PMOS_LOGIC, [])]),
+    ("Metal4", 114.0, [("p", PMOS_LOGIC, [])]),
     ("Metal5", 5.2, [("p", [MIRROR], FALL)]),
 ]
 # Extra room before a group, by its first device, so that drops of one

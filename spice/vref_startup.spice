@@ -267,12 +267,6 @@ xinjs   inj     enable  vref  vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p 
 xinjl   inj     vss     vdd   vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xinjip  injb    inj     vdd   vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xinjin  injb    inj     vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* While the injector runs, M6's gate is drawn down from VDD by about 1.5 uA,
-* so M6 takes over before the bias mirror is up. At slow_cold the first
-* stage alone took 10 us to bring it down after a reset, and a kick of
-* 0.5 by 80 um or stronger made VREF overshoot.
-xkick1  d1      injb    kick  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xkick2  kick    resetb  vss   vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xbusye  settle  injb    vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * A supply that falls fast by one PMOS threshold below the timing capacitor
 * drops READY too, because the limiter engages only once the tail is down,

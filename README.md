@@ -150,19 +150,22 @@ the kit's PCells from the SG13_dev library one at a time and wires them by
 hand-placed routes; `layout/kit.py` holds the few helpers that the scripts
 share (a PCell, a wire, a via, a label, a group of MOS devices and its Metal3 clearance check). The blocks, their matching and
 their drawn sizes are listed below; the areas are the sign-off's
-BLOCK.area_um2 figures from each block's configuration (CI run of commit 1b23461).
+BLOCK.area_um2 figures from each block's configuration (CI run of commit 7df7ba2).
 
 | Block | Matching and placement | Size (um) | Area (um2) |
 |---|---|---|---|
 | vref_core | Q1 and Q2 in common centroid about the Q3 row, dummy npn ring, interdigitated resistor chains with dummies, ABBA input pair | 204.0 by 285.4 | 58,220 |
 | vref_opamp | load mirror as an ABBA row, common gates side by side, compensation sinks in one row (1 2 2 1 1 2), Cc and Cd over the devices | 116.0 by 144.0 | 16,704 |
-| vref_curv | Qc's 64 units in an 8 by 8 array with a dummy ring, R3 and R4 as equal segments with dummies, ec mirror in one row (O O D O O) | 133.8 by 115.7 | 15,481 |
+| vref_curv | Qc's 64 units in an 8 by 8 array with a ring of 28 dummies of Nx = 4, R3 and R4 as equal segments with dummies, ec mirror in one row (O O D O O) | 146.4 by 115.7 | 16,939 |
 | vref_bias | Q3 mirror as one PMOS row with dummies, rhigh trickle as 72 straight segments | 50.0 by 119.9 | 5,996 |
 | vref_trim | 31 graded segments in ladder order in one row with dummies, each switch over the taps it selects, bit buffers at the pins | 188.7 by 23.4 | 4,413 |
-| vref_startup | rhigh pull-up as 28 straight segments, detector and injector under VREF's entry | 24.6 by 104.4 | 2,568 |
+| vref_startup | monitor npns as a 3 by 6 array with Q1 in the middle, every resistor chain as straight segments with the four MIM capacitors over them, matched mirror rows, MOS devices in three tiers below a channel | 210.2 by 191.7 | 40,291 |
 
-The blocks add up to 103,382 um2 (0.103 mm2) against the 0.11 mm2 budget of
-the drawn macro, whose ring and routes come with its assembly.
+The blocks add up to 142,563 um2 (0.143 mm2), over the 0.11 mm2 budget of
+the drawn macro, whose ring and routes come with its assembly. The start-up
+block grew with the supply monitor and READY; about 12,000 um2 of it is its
+resistor field, and a denser placement of its device tiers, which leave an
+empty region beside the npn array, is open.
 
 The core's npn array holds Q1 (64 units), Q2 (128 units of Nx = 4) and Q3
 (8 units) in 23 rows, with Q1 and Q2 in separate rows mirrored about the Q3
