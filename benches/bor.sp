@@ -32,10 +32,11 @@ cready  ready 0   50f
 * Regulation
 * -----------------------------------------------------------------------------
 * A second block at the corner's supply with VREF at VR0 gives the current in
-* regulation. Its pull-up predates the monitor, so the pull-up's current is
+* regulation, from an operating point; it is unpowered during the triangle,
+* where it stopped one in seven fast_hot samples with a time step too small. Its pull-up predates the monitor, so the pull-up's current is
 * taken from the voltage across it and the resistance of this replica of
 * 28 segments of 100 um, and what the monitor and READY add is the rest.
-vheld   vddheld 0 {vdd}
+vheld   vddheld 0 {vdd * held}
 vheldb  vddheld vddheldb 0
 vvref   vrefheld 0 {vr0}
 xheld   vddheldb 0 vrefheld d1held 0 readyheld vref_startup
@@ -44,8 +45,8 @@ cheld   readyheld 0 50f
 
 * Its logic starts from the regulated state, because an operating point from
 * zero stopped at one slow_cold sample
-.nodeset v(xheld.cmp)={vdd} v(xheld.low)=0 v(xheld.ok)={vdd} v(xheld.tm)={vdd}
-.nodeset v(xheld.done)={vdd} v(xheld.reset)=0 v(xheld.resetb)={vdd} v(xheld.settle)={vdd}
+.nodeset v(xheld.cmp)={vdd * held} v(xheld.low)=0 v(xheld.ok)={vdd * held} v(xheld.tm)={vdd * held}
+.nodeset v(xheld.done)={vdd * held} v(xheld.reset)=0 v(xheld.resetb)={vdd * held} v(xheld.settle)={vdd * held}
 
 vreplica replica 0 1
 xrep1  replica rep1  0 rhigh w=0.5u l=1400u
@@ -58,7 +59,21 @@ xrep2  rep1    0     0 rhigh w=0.5u l=1400u
 * -----------------------------------------------------------------------------
 * Thresholds are the supply where the comparator's output crosses half the
 * supply; the stretch runs from the rising trip to the reset's release.
+.param held = 1
 .control
+op
+let block_ua = 1e6 * i(vheldb)
+let supply_v = v(vddheld)
+let enable_v = v(xheld.enable)
+let held_ready_v = v(readyheld)
+let replica_a = i(vreplica)
+let pullup_ua = 1e6 * (supply_v - enable_v) * (-replica_a)
+let bor_added_ua = block_ua - pullup_ua
+echo "block_ua = $&block_ua"
+echo "bor_added_ua = $&bor_added_ua"
+echo "held_ready_v = $&held_ready_v"
+alterparam held = 0
+reset
 tran 5u 4m 0 10u
 meas tran rise_at when v(xstart.ok)=1.1 rise=1
 meas tran fall_at when v(xstart.ok)=1.1 fall=last
@@ -71,16 +86,5 @@ meas tran released when v(xstart.reset)=1.1 fall=1
 let bor_stretch_us = 1e6 * (released - rise_at)
 echo "bor_stretch_us = $&bor_stretch_us"
 
-meas tran block_a find i(vheldb) at=4m
-meas tran enable_v find v(xheld.enable) at=4m
-meas tran supply_v find v(vddheld) at=4m
-meas tran replica_a find i(vreplica) at=4m
-meas tran held_ready_v find v(readyheld) at=4m
-let pullup_ua = 1e6 * (supply_v - enable_v) * (-replica_a)
-let block_ua = 1e6 * block_a
-echo "held_ready_v = $&held_ready_v"
-let bor_added_ua = block_ua - pullup_ua
-echo "block_ua = $&block_ua"
-echo "bor_added_ua = $&bor_added_ua"
 .endc
 .end

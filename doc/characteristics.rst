@@ -2,9 +2,9 @@
 .. characteristics.rst  Characteristics tables, generated
 .. ============================================================================
 .. Written by scripts/datasheet_table.py (make datasheet-table) from the signoff
-.. run of commit 1b23461; do not edit.
+.. run of commit a1a0ecb; do not edit.
 
-The rows of the specification are listed first (signoff run of commit 1b23461).
+The rows of the specification are listed first (signoff run of commit a1a0ecb).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -19,92 +19,92 @@ The rows of the specification are listed first (signoff run of commit 1b23461).
      - Status
    * - VREF at mid code against VR0, typical corner
      - at least -1.5, at most 1.5
-     - 0.16456
-     - 0.16456
+     - 0.16515
+     - 0.16515
      - %
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF at mid code against VR0, every corner
      - at least -1.5, at most 1.5
-     - 0.16456
-     - 0.57302
+     - 0.16515
+     - 0.57368
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Temperature coefficient after trim, box method, -40 to 125 C
      - at most 40
-     - 8.7665
-     - 14.658
+     - 8.6525
+     - 15.103
      - ppm/C
      - slow_cold sample 1
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF at 27 C after trim against the typical VR0
      - at least -0.3, at most 0.3
-     - -0.0013
-     - 0.0748
+     - -0.00235
+     - 0.0742
      - %
-     - slow_cold sample 9
-     - met, extracted blocks, curvature branch on its schematic
+     - fast_hot sample 30
+     - met, extracted blocks, start-up block on its schematic
    * - VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %)
      - at most 0.005
      - 
-     - 0.002895
+     - 0.0029776
      - 
      - fast_hot, sigma/mean of 40 samples
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Temperature coefficient after trim at typical, stretch
      - at most 15
-     - 8.7665
-     - 11.906
+     - 8.6525
+     - 11.14
      - ppm/C
-     - typ sample 13
-     - met (stretch), extracted blocks, curvature branch on its schematic
+     - typ sample 30
+     - met (stretch), extracted blocks, start-up block on its schematic
    * - PSRR at 1 kHz
      - at least 45
-     - 84.349
-     - 79.409
+     - 
+     - 
      - dB
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
    * - Supply current
      - at most 80
-     - 57.115
-     - 57.115
+     - 57.498
+     - 57.498
      - uA
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 10 us supply ramp from 0 V
      - at most 1
-     - 2.2686e-05
-     - 0.0020345
+     - 4.6174e-05
+     - 0.053788
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Worst final VREF error over the start-up cases, no second operating point
      - at most 1
-     - 2.962e-05
-     - 2.962e-05
+     - 6.3289e-06
+     - 1.3216e-05
      - %
-     - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
    * - Loop phase margin with a 10 pF load
      - at least 50
-     - 71.701
-     - 61.997
+     - 
+     - 
      - deg
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
    * - Phase margin of the curvature branch's current loop
      - at least 50
-     - 83.839
-     - 82.788
+     - 
+     - 
      - deg
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
    * - Model against transistors, VREF at mid code from -40 to 125 C
      - at most 1
-     - 0.3089
-     - 0.3094
+     - 0.3114
+     - 0.3121
      - mV
      - fast_hot
      - met, model against the transistors
@@ -159,8 +159,8 @@ The rows of the specification are listed first (signoff run of commit 1b23461).
      - met, extracted trim ladder
    * - VREF at mid code against VR0, curvature branch extracted, every corner
      - at least -1.5, at most 1.5
-     - 0.16684
-     - 0.57503
+     - 0.16663
+     - 0.57481
      - %
      - slow_cold
      - met, extracted curvature branch
@@ -174,7 +174,7 @@ The rows of the specification are listed first (signoff run of commit 1b23461).
    * - VREF at mid code against VR0, start-up circuit extracted, every corner
      - at least -1.5, at most 1.5
      - 0.16625
-     - 0.57437
+     - 0.57434
      - %
      - slow_cold
      - met, extracted start-up circuit
@@ -201,295 +201,456 @@ The rows that the project adds follow, from the same run.
      - met, block run
    * - Smallest VREF step between adjacent trim codes, 27 C
      - at least 0.1
-     - 0.13268
-     - 0.13268
+     - 0.13267
+     - 0.13267
      - %
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Largest VREF step between adjacent trim codes, 27 C
      - at most 0.16
-     - 0.13837
-     - 0.13837
+     - 0.13836
+     - 0.13836
      - %
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF at code 0 against VREF at code 15.5
      - at most -2
      - -2.0986
      - -2.0986
      - %
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF at code 31 against VREF at code 15.5
      - at least 2
      - 2.0985
      - 2.0985
      - %
      - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Worst final VREF error with 4 sigma of op-amp offset, held low and 1 ms ramp
      - at most 1
      - 
-     - 1.9156e-05
+     - 2.1691e-05
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Lowest final VREF with 4 sigma of op-amp offset, either sign
      - at least 1
      - 
      - 1.0668
      - V
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Least drain headroom of the ec mirror over -40 to 125 C after trim
      - at least 0.1
-     - 0.1544
-     - 0.1482
+     - 0.1551
+     - 0.149
      - V
-     - slow_cold sample 28
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold sample 37
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 10 us supply ramp
      - at most 5
-     - 0.36063
-     - 0.68405
+     - 0.52829
+     - 0.70724
      - %
      - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 100 us supply ramp
      - at most 5
-     - 0.31341
-     - 3.0252
+     - 0.25705
+     - 0.9886
      - %
      - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp
      - at most 5
-     - 3.0603
-     - 3.0603
+     - 0.26334
+     - 0.82361
      - %
-     - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above final after dips to 1.5 V and 2.0 V, edges at the 10 us ramp's slope
      - at most 5
-     - 1.5309
-     - 2.2178
+     - 0.52179
+     - 1.9255
      - %
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above final after dips to 1.5 V and 2.0 V with 1 us edges
      - at most 5
-     - 2.815
-     - 4.3844
+     - 0.94233
+     - 1.7343
      - %
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp, ff at 3.6 V and -40 C
      - at most 5
      - 
-     - 2.6643
+     - 0.38985
      - %
      - fast_hot temp=-40
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp with a 1 uA load
      - at most 5
-     - 3.4064
-     - 3.4064
+     - 0.2278
+     - 0.85676
      - %
-     - typ
-     - met, extracted blocks, curvature branch on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp, tt at 3.0 V and -40 C
      - at most 5
      - 
-     - 0.11081
+     - 0.19073
      - %
      - typ temp=-40 vdd=3.0
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Lowest VDD with VREF within 1 % of final on a 1 ms ramp
      - at most 3
-     - 2.1549
-     - 2.1627
+     - 2.3267
+     - 2.4468
      - V
      - fast_hot
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Highest VCE of Q1, Q2, Q3 and the Qc group over the ramps and dips
+     - met (stretch), extracted blocks, start-up block on its schematic
+   * - Highest VCE of Q1, Q2, Q3 and the Qc group over the 10 us and 100 us ramps and the dips
      - at most 1.2
-     - 0.68037
-     - 0.77657
+     - 0.67741
+     - 0.77637
      - V
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
+   * - Highest VCE of Q1, Q2, Q3 and the Qc group over a 1 ms ramp
+     - at most 1.2
+     - 0.67709
+     - 0.77328
+     - V
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
+   * - Highest VCE of Q1, Q2, Q3 and the Qc group over a 1 ms ramp with a 1 uA load
+     - at most 1.2
+     - 0.67708
+     - 0.77328
+     - V
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
    * - Highest VCE of Q1, Q2, Q3 and the Qc group over -40 to 125 C after trim
      - at most 1.2
-     - 0.77345
-     - 0.7865
+     - 0.77365
+     - 0.7869
      - V
-     - fast_hot sample 26
-     - met, extracted blocks, curvature branch on its schematic
+     - fast_hot sample 13
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 10 us supply ramp, mismatch samples
      - at most 1
-     - 2.3061e-05
-     - 0.003712
+     - 5.1156e-05
+     - 0.085663
      - %
-     - slow_cold sample 9
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold sample 35
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 10 us supply ramp, mismatch samples
      - at most 5
-     - 0.38612
-     - 0.92434
+     - 0.51676
+     - 0.83315
      - %
      - fast_hot sample 16
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 1 us edges, held 2 us
      - at most 5
-     - 92.658
-     - 92.658
+     - 1.4768
+     - 3.6441
      - %
-     - typ
-     - missed, extracted blocks, curvature branch on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 1 us edges, held 2 us
      - at most 1
-     - 3.2154e-05
-     - 8.9138e-05
+     - 0.00011377
+     - 0.0075223
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 1 us edges, held 100 us
      - at most 5
-     - 2.3497
-     - 4.3251
+     - 1.3863
+     - 1.3863
      - %
-     - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - typ
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 1 us edges, held 100 us
      - at most 1
-     - 3.1552e-05
-     - 0.00089273
+     - 0.00014809
+     - 0.084951
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 10 us edges, held 2 us
      - at most 5
-     - 1.5254
-     - 1.8957
+     - 3.2809
+     - 3.2809
      - %
-     - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - typ
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 10 us edges, held 2 us
      - at most 1
-     - 2.9969e-05
-     - 0.00026736
+     - 6.2897e-05
+     - 0.0089213
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 10 us edges, held 100 us
      - at most 5
-     - 1.3322
-     - 2.2518
+     - 0.5359
+     - 0.69903
      - %
      - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 10 us edges, held 100 us
      - at most 1
-     - 2.9623e-05
-     - 0.00023566
+     - 6.5328e-05
+     - 0.024783
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 us supply ramp from 0 V
      - at most 5
-     - 0.38586
-     - 0.85484
+     - 0.52861
+     - 0.70412
      - %
      - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 1 us supply ramp from 0 V
      - at most 1
-     - 2.5194e-05
-     - 0.11908
+     - 0.00021454
+     - 1.2381
      - %
      - slow_cold
-     - met, extracted blocks, curvature branch on its schematic
+     - missed, extracted blocks, start-up block on its schematic
    * - Time from the end of a 10 us supply ramp to VREF within 1 % of final, mismatch samples
      - at most 20
-     - 6.1015
-     - 15.453
+     - 9.1346
+     - 18.732
      - us
-     - slow_cold sample 27
-     - met, extracted blocks, curvature branch on its schematic
+     - slow_cold sample 4
+     - met, extracted blocks, start-up block on its schematic
    * - Time from the end of a 10 us supply ramp to VREF within 1 % of final, half the limit
      - at most 10
-     - 6.1015
-     - 15.453
+     - 9.1346
+     - 18.732
      - us
-     - slow_cold sample 27
-     - missed (stretch), extracted blocks, curvature branch on its schematic
-   * - Supply rejection at 10 kHz
-     - at least 30
-     - 65.18
-     - 63.591
-     - dB
-     - slow_cold
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Supply rejection at 100 kHz
-     - at least 20
-     - 41.87
-     - 39.982
-     - dB
-     - slow_cold
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Supply rejection at 1 MHz
-     - at least 0
-     - 14.91
-     - 12.301
-     - dB
-     - slow_cold
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Output noise density of VREF at 1 kHz, mid code
-     - at most 300
-     - 145.74
-     - 167.17
-     - nV/sqrt(Hz)
+     - slow_cold sample 4
+     - missed (stretch), extracted blocks, start-up block on its schematic
+   * - Supply at which the brown-out reset trips on a rising supply
+     - at most 2.8
+     - 
+     - 
+     - V
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
+   * - Supply at which the brown-out reset trips on a falling supply
+     - at least 1.6
+     - 
+     - 
+     - V
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
+   * - Rising less falling brown-out threshold
+     - at least 50, at most 300
+     - 
+     - 
+     - mV
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
+   * - Reset held after the supply passes the rising threshold
+     - at least 2, at most 5
+     - 
+     - 
+     - us
+     - 
+     - not measured, extracted blocks, start-up block on its schematic
+   * - Supply current of the monitor and READY in regulation, start-up block less its pull-up
+     - at most 1
+     - 0.38381
+     - 0.78119
+     - uA
      - fast_hot
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Output noise density of VREF at 10 Hz, mid code
-     - at most 1000
-     - 939.62
-     - 1170.9
-     - nV/sqrt(Hz)
-     - fast_hot
-     - missed (stretch), extracted blocks, curvature branch on its schematic
-   * - Output noise of VREF from 0.1 to 10 Hz, rms
-     - at most 5
-     - 6.8812
-     - 8.6235
-     - uV
-     - fast_hot
-     - missed (stretch), extracted blocks, curvature branch on its schematic
-   * - Output noise of VREF from 10 Hz to 100 kHz, rms
+     - met, extracted blocks, start-up block on its schematic
+   * - Time from the reset's release to VREF within 1 % of final, 10 us ramp
+     - at most 10
+     - 8.4315
+     - 15.968
+     - us
+     - slow_cold sample 4
+     - missed, extracted blocks, start-up block on its schematic
+   * - Time from the end of a 10 us supply ramp to READY high
+     - at most 30
+     - 13.539
+     - 25.734
+     - us
+     - slow_cold sample 4
+     - met, extracted blocks, start-up block on its schematic
+   * - READY's rise from 10 % to 90 % of the supply into 50 fF
      - at most 100
-     - 39.522
-     - 43.507
-     - uV
-     - fast_hot
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Line regulation of VREF at mid code from 3.0 to 3.6 V, magnitude
-     - at most 100
-     - 25.736
-     - 28.209
-     - ppm/V
-     - slow_cold
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Load regulation of VREF at mid code for a 1 uA load, magnitude
-     - at most 100
-     - 23.592
-     - 37.618
-     - ppm
-     - fast_hot
-     - met (stretch), extracted blocks, curvature branch on its schematic
-   * - Q1 current over Qc current at 27 C, less one (the two are equal at 27 C)
-     - at least -5, at most 5
-     - 2.083
-     - 2.241
+     - 36.495
+     - 36.85
+     - ns
+     - typ sample 22
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error against final while READY is high, 10 us ramp
+     - at most 1
+     - 0.0047903
+     - 0.030844
+     - %
+     - fast_hot sample 22
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error against final while READY is high, 1 us ramp
+     - at most 1
+     - 0.004496
+     - 0.024313
      - %
      - fast_hot
-     - met, extracted blocks, curvature branch on its schematic
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error against final while READY is high, 1 ms ramp
+     - at most 1
+     - 0.010977
+     - 0.051961
+     - %
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error against settled while READY is high, restarts with VREF or the bias held
+     - at most 1
+     - 209.44
+     - 238.8
+     - %
+     - fast_hot
+     - missed, extracted blocks, start-up block on its schematic
+   * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 1 us edges, held 2 us
+     - at most 1
+     - 0.72615
+     - 2.5888
+     - %
+     - slow_cold
+     - missed, extracted blocks, start-up block on its schematic
+   * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 1 us edges, held 100 us
+     - at most 1
+     - 0.80267
+     - 2.5889
+     - %
+     - slow_cold
+     - missed, extracted blocks, start-up block on its schematic
+   * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 10 us edges, held 2 us
+     - at most 1
+     - 0.093182
+     - 0.13703
+     - %
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 10 us edges, held 100 us
+     - at most 1
+     - 0.092701
+     - 0.13721
+     - %
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
+   * - VREF peak above its value before the dip, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
+     - at most 5
+     - 3.7992
+     - 5.0469
+     - %
+     - slow_cold
+     - missed, extracted blocks, start-up block on its schematic
+   * - VREF error 20 us after the supply is back, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
+     - at most 1
+     - 6.8736e-06
+     - 6.8736e-06
+     - %
+     - typ
+     - met, extracted blocks, start-up block on its schematic
+   * - Largest VREF error while READY is high from 10 us after the return, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
+     - at most 1
+     - 0.00027526
+     - 0.00086438
+     - %
+     - slow_cold
+     - met, extracted blocks, start-up block on its schematic
+   * - Reset held after the supply passes the rising threshold on the return, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
+     - at least 2
+     - -151.55
+     - -151.55
+     - us
+     - typ
+     - missed, extracted blocks, start-up block on its schematic
+   * - Highest reset level over supply steps of 0.2 and 0.6 V down from 3.6 V, 1 us and 10 us edges
+     - at most 0.5
+     - 4.3145e-05
+     - 6.0613e-05
+     - V
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
+   * - Supply rejection at 10 kHz
+     - at least 30
+     - 
+     - 
+     - dB
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Supply rejection at 100 kHz
+     - at least 20
+     - 
+     - 
+     - dB
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Supply rejection at 1 MHz
+     - at least 0
+     - 
+     - 
+     - dB
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Output noise density of VREF at 1 kHz, mid code
+     - at most 300
+     - 
+     - 
+     - nV/sqrt(Hz)
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Output noise density of VREF at 10 Hz, mid code
+     - at most 1000
+     - 
+     - 
+     - nV/sqrt(Hz)
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Output noise of VREF from 0.1 to 10 Hz, rms
+     - at most 5
+     - 
+     - 
+     - uV
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Output noise of VREF from 10 Hz to 100 kHz, rms
+     - at most 100
+     - 
+     - 
+     - uV
+     - 
+     - not measured (stretch), extracted blocks, start-up block on its schematic
+   * - Line regulation of VREF at mid code from 3.0 to 3.6 V, magnitude
+     - at most 100
+     - 25.7
+     - 28.184
+     - ppm/V
+     - slow_cold
+     - met (stretch), extracted blocks, start-up block on its schematic
+   * - Load regulation of VREF at mid code for a 1 uA load, magnitude
+     - at most 100
+     - 23.593
+     - 37.617
+     - ppm
+     - fast_hot
+     - met (stretch), extracted blocks, start-up block on its schematic
+   * - Q1 current over Qc current at 27 C, less one (the two are equal at 27 C)
+     - at least -5, at most 5
+     - 2.104
+     - 2.261
+     - %
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic

@@ -22,11 +22,14 @@ script; the blocks are not yet assembled into the placed macro. A
 real-number SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit 1b23461 (section 5 names it again at each
-table). Each figure simulates the drawn blocks extracted from their layouts
-(capacitance only), with estimated wire loads between blocks; in the whole
-circuit's rows the curvature branch is simulated from its schematic
-(section 12). Model and block-run figures are marked as such.
+made on a clean clone of commit a1a0ecb (section 5 names it again at each
+table), unless a table names another run. Each figure simulates the drawn
+blocks extracted from their layouts (capacitance only), with estimated wire
+loads between blocks; in the whole circuit's rows the start-up block is
+simulated from its schematic (section 12). Model and block-run figures are
+marked as such. That run missed one row, ramp_1us_settle, which a later
+commit's shorter reset stretch meets in a scratch run (design failures,
+note 33).
 
 2 Design
 --------
@@ -248,7 +251,7 @@ where the worst lies. The typical value is that of the typ corner, or the
 median of its 40 samples, and is blank for a row that does not run at typ
 or that is a statistic over the samples. The status names the netlist
 that the figure comes from. The whole circuit's rows simulate every drawn
-block extracted but the curvature branch, which stays on its schematic
+block extracted but the start-up block, which stays on its schematic
 there (section 12), and each block's configuration simulates the whole
 circuit with that block extracted. "Block run" marks figures fitted to
 single blocks, and "model against the transistors" the model's agreement.
@@ -289,6 +292,53 @@ together its halves give about 500 nV/rtHz.
    * - vref_opamp M4, second half
      - load mirror, diode side
      - 249.5
+
+5.1 Supply steps above the thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+READY does not bound VREF on fast supply steps that stay above the
+brown-out thresholds. The supply_steps bench steps the supply down from
+3.6 V and back, and the table below gives VREF's largest excursion from its
+value before the step, down and up, at each corner (CI run of commit
+a1a0ecb). No step reset the macro (reset at most 61 uV), and READY stayed
+high throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Step
+     - typ, 1 us
+     - typ, 10 us
+     - slow_cold, 1 us
+     - slow_cold, 10 us
+     - fast_hot, 1 us
+     - fast_hot, 10 us
+   * - 0.2 V (%)
+     - -0.39, +0.38
+     - -0.038, +0.038
+     - -0.44, +0.44
+     - -0.044, +0.045
+     - -0.33, +0.33
+     - -0.033, +0.031
+   * - 0.6 V (%)
+     - -1.17, +1.11
+     - -0.115, +0.113
+     - -1.34, +1.30
+     - -0.132, +0.134
+     - -1.01, +0.91
+     - -0.100, +0.090
+   * - 0.8 V (%)
+     - -1.56, +1.46
+     - -0.154, +0.148
+     - -1.81, +1.73
+     - -0.177, +0.179
+     - -1.34, +1.15
+     - -0.133, +0.113
+
+The excursion grows with the slope, about 2 % of VREF per V/us of supply at
+every corner, so a chip whose supply may step faster than 0.5 V/us while
+its laser drivers are on sees VREF move by more than 1 %.
 
 6 Typical characteristics
 -------------------------
@@ -684,7 +734,8 @@ needed, and a chip's own simulation of the macro needs the same.
 -------------
 
 The open items of the sign-off stand in ``signoff/pending`` and are listed
-below with the stretch rows that miss their bounds (CI run of commit 1b23461).
+below with the stretch rows that miss their bounds (CI run named in section
+5).
 
 .. list-table::
    :header-rows: 1
@@ -692,26 +743,34 @@ below with the stretch rows that miss their bounds (CI run of commit 1b23461).
 
    * - Item
      - State
-   * - Supply dips to 0 to 1.0 V with 1 us edges, held 2 us
-     - VREF peaks up to 92.7 % (typ) above its value before the dip
-       (brownout_fast_short_peak, pending). Every other dip of the grid,
-       and every 10 us and 1 us ramp, stays under 5 %. Five attempts are
-       recorded (design failures, note 18).
-   * - Curvature branch extracted in the whole circuit's rows
-     - Its drawn dummy ring, extracted as 36 npn13G2 of Nx=1 with every
-       terminal on VSS, keeps the DC operating points of the code sweep,
-       the trim bench and the model bench from converging, so those rows
-       simulate the branch from its schematic. Its own configuration
-       simulates it extracted.
+   * - V-shaped dips to 50 mV below the falling threshold
+     - No reset comes, and with 1 us edges VREF peaks 6.2 % above final at
+       slow_cold (brownout_vdip_stretch and brownout_vdip_peak; design
+       failures, note 28, four attempts).
+   * - READY on a dip to 2.0 V at slow_cold
+     - READY falls only when the limiter engages, 0.7 us after the bottom of
+       the dip, while VREF is 2.6 % off (brownout_fast_short_ready and
+       brownout_fast_long_ready; note 32, three attempts).
+   * - READY after VREF is held at VDD
+     - READY stays high at fast_hot while the loop pulls VREF down
+       (ready_error_restart); no attempt yet.
+   * - Start-up after the reset's release at slow_cold
+     - 14.2 to 16.0 us against 10 us (startup_after_release; note 27).
+   * - Start-up block extracted in the whole circuit's rows
+     - Its extracted monitor npns (Nx = 1, self-heating on) stopped the
+       threshold and V-dip benches, so the whole circuit's rows simulate the
+       block from its schematic; its own configuration simulates it
+       extracted.
+   * - Area
+     - The blocks take 0.143 mm2 against the 0.11 mm2 budget; the start-up
+       block's device tiers are to be placed more densely.
    * - Noise from 0.1 to 10 Hz (stretch)
-     - 6.88 uV at typ against 5 uV; three attempts are recorded
-       (design failures, note 19).
+     - Misses 5 uV at every corner that ran (design failures, note 19).
    * - Start-up time at slow_cold (stretch)
-     - 13.6 to 15.5 us after the ramp's end against an aim of 10 us
-       (design failures, note 22).
+     - Misses its 10 us aim (note 22).
    * - Macro
      - The blocks are drawn and checked one by one; they are not yet
-       assembled, extracted whole or given their abstract view.
+       assembled, extracted whole or given their abstract view and symbol.
 
 The on-chip trim-search sequencer that the tester will drive is not part of
 this macro yet.

@@ -475,9 +475,12 @@ hold times and edges were run with the blocks extracted.
      - CI took 2,971 s on 8 cores, and its benches about 23,000 CPU-seconds.
      - serious
      - One ngspice process a trim sample with DC steps in place of the
-       code-change transient, and shorter runs where no case is lost; the
-       README records the CPU time of make test.
-     - The CI run named in the README.
+       code-change transient, the grid's dips in one run a bench, the 1 ms
+       ramps split from the overshoot bench so that its crossings run them
+       alone, and trtol=1 in place of step limits. The CI run of commit
+       a1a0ecb took 37 min and 14,248 CPU-seconds with the new benches,
+       still above the 12,000 s aim; open.
+     - The CPU time that .ci/run prints for make test.
    * - U3
      - The circuit faults patched only schematics of drawn blocks, so only
        LVS caught them.

@@ -564,8 +564,9 @@ once spends about 60 ns (1 us edges) or 0.8 us (10 us edges) below the
 threshold, which the comparator cannot resolve, and the drop stays within
 two PMOS thresholds, so the fast-fall path does not act either. The headroom
 limiter holds such a dip as it holds the grid's dips to 1.5 V and 2.0 V, but
-at slow_cold VREF then peaks 6.2 % above final on the 1 us edges (typ
-4.2 %, fast_hot 3.6 %), against 5 %. The rows brownout_vdip_stretch and
+at slow_cold VREF then peaks 5.05 % above final on the 1 us edges (typ
+3.80 %, fast_hot 3.29 %, CI run of commit a1a0ecb, where the bench finds
+the threshold on the slower triangle), against 5 %. The rows brownout_vdip_stretch and
 brownout_vdip_peak stay open with these attempts (scratch runs, the last two
 with every block but the start-up block extracted).
 
@@ -626,8 +627,9 @@ threshold (1.89 to 2.05 V over samples) but below the supply at which VREF
 leaves 1 % (2.14 V). Only the headroom limiter can drop READY there, and its
 hold node takes about 0.6 us to rise, so READY stays high for 0.68 us after
 the bottom of the dip while VREF is 2.3 to 2.6 % off (brownout_fast_short,
-slow_cold). The row brownout_fast_short_ready stays open with these
-attempts.
+slow_cold; 2.59 % in the CI run of commit a1a0ecb, and the same on the dip
+held 100 us). The rows brownout_fast_short_ready and brownout_fast_long_ready
+stay open with these attempts.
 
 .. list-table::
    :header-rows: 1
@@ -647,3 +649,28 @@ attempts.
 
 With a slow fall (3.0 V to 1.5 V in 1 ms at slow_cold) READY falls at
 2.158 V, 15 mV of supply before VREF leaves 1 %.
+
+33 Start-up after a 1 us ramp at slow_cold
+------------------------------------------
+
+With the start-up kick taken out (note 27) and the reset stretched by
+1.2 MOhm into 5 pF, VREF was 1.24 % off 20 us after a 1 us supply ramp at
+slow_cold (ramp_1us_settle, CI run of commit a1a0ecb), where the row was
+met before the reset. The stretch resistor is now 16 segments (1.0 MOhm),
+with the three segments beyond them kept as shorted dummies so that the
+drawn chain keeps its length. The same case then gives 0.14 %
+(ramp1us, slow_cold), and the stretch falls by a sixth, to about 2.5 us at
+its shortest (fast_hot).
+
+34 Threshold bench stops at fast_hot on some samples
+----------------------------------------------------
+
+With the stretch resistor at 16 segments and its three dummies, the
+threshold bench (bor) stopped with a time step too small on 1 to 11 of 40
+samples at fast_hot, in the held block's reset node or in Q1's first unit
+of the triangle's block at its falling trip (scratch runs, start-up block
+on its schematic). The same bench ran all 120 samples with the
+19-segment resistor in the CI run of commit a1a0ecb. Running the held block
+only in an operating point, a step limit of 4 us, and the default trtol
+each left failing samples. The cause is not found; the bench stands as in
+that CI run apart from the held block's operating point.

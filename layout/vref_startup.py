@@ -23,7 +23,7 @@ TOP_METAL1 = (126, 0)
 # and nSD themselves, and LVS reads this GDS, so neither layer is added.
 #   name      material  l (um)  segments and nodes                       phase
 CHAINS = [
-    ("stretch", "rppd",  120.0, 19, {0: "ok", 19: "tm"},                         0),
+    ("stretch", "rppd",  120.0, 19, {0: "ok", 16: "tm", 19: "tm"},               0),
     ("pull_up", "rhigh", 100.0, 28, {0: "vdd", 28: "enable"},                    1),
     ("ready",   "rhigh", 120.0, 8,  {0: "vdd", 8: "settle"},                     1),
     ("emitter", "rhigh", 120.0, 21, {0: "e2", 3: "et", 21: "vss"},               0),

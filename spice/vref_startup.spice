@@ -199,8 +199,9 @@ xokn    ok      low     vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p 
 * -----------------------------------------------------------------------------
 * The reset lets go 2 to 5 us after the supply passes its rising threshold,
 * so the loop restarts on a settled supply. rppd sets the time, because
-* rhigh moves by 0.6 to 1.45 times over the corners; 1.2 MOhm and 5 pF give
-* about 3.5 us to 40 % of the supply. Any dip below the falling threshold empties
+* rhigh moves by 0.6 to 1.45 times over the corners; 1.0 MOhm and 5 pF give
+* about 3 us to 40 % of the supply. At 1.2 MOhm the release at slow_cold came
+* so late that VREF was 1.2 % off 20 us after a 1 us ramp. Any dip below the falling threshold empties
 * the capacitor at once, so even a short one gets the whole stretch.
 xrst1   ok    rst1  vss rppd w=0.5u l=120u
 xrst2   rst1  rst2  vss rppd w=0.5u l=120u
@@ -217,10 +218,11 @@ xrst12  rst11 rst12 vss rppd w=0.5u l=120u
 xrst13  rst12 rst13 vss rppd w=0.5u l=120u
 xrst14  rst13 rst14 vss rppd w=0.5u l=120u
 xrst15  rst14 rst15 vss rppd w=0.5u l=120u
-xrst16  rst15 rst16 vss rppd w=0.5u l=120u
-xrst17  rst16 rst17 vss rppd w=0.5u l=120u
-xrst18  rst17 rst18 vss rppd w=0.5u l=120u
-xrst19  rst18 tm    vss rppd w=0.5u l=120u
+xrst16  rst15 tm    vss rppd w=0.5u l=120u
+* three segments drawn on past tm, shorted to it, as dummies of the chain's end
+xrstd1  tm    rstd1 vss rppd w=0.5u l=120u
+xrstd2  rstd1 rstd2 vss rppd w=0.5u l=120u
+xrstd3  rstd2 tm    vss rppd w=0.5u l=120u
 xct     tm      vss     cap_cmim w=57.7u l=57.7u
 xdump   tm      low     vss   vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * Fast fall: a supply that drops by more than two PMOS thresholds below the

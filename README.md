@@ -14,8 +14,8 @@ sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and every block is drawn
 by its own script from the kit's PCells. Each block's configuration checks
 it in DRC and LVS and simulates the whole circuit with that block
 extracted. The rows of the whole circuit simulate every drawn block
-extracted but the curvature branch, which stays on its schematic there
-until its dummy ring is redrawn (section 2). The blocks are not yet
+extracted but the start-up block, which stays on its schematic there
+(section 2). The blocks are not yet
 assembled into the placed macro.
 
 ## 1 Block diagram
@@ -77,17 +77,17 @@ The macro's pins are listed below.
 
 The datasheet (`doc/datasheet.rst`) gives every row of the specification and
 of the project with its limit, typical and worst value, the pins, the
-operating conditions, the fit, the trim, the area and the model. Its
-figures, and those below, are from the `signoff run` on each configuration
-that `.ci/run` made on a clean clone of commit 1b23461 with an empty HOME,
-at the three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
--40 C, wcs passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40
-fixed-seed mismatch samples per corner where a row names samples. The whole
-circuit's rows (signoff/vref.toml) simulate every drawn block extracted from
-its layout (capacitance only), with estimated wire loads between blocks,
-except the curvature branch, which stays on its schematic there because its
-extracted dummy ring keeps the DC operating points from converging (design
-failures, note 23). The sign-off therefore writes "on the schematic" for
+operating conditions, the fit, the trim, the area and the model. The
+figures below are from the `signoff run` on each configuration that
+`.ci/run` made on a clean clone of commit a1a0ecb with an empty HOME, at the
+three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
+passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40 fixed-seed
+mismatch samples per corner where a row names samples. The whole circuit's
+rows (signoff/vref.toml) simulate every drawn block extracted from its
+layout (capacitance only), with estimated wire loads between blocks, except
+the start-up block, which stays on its schematic there because its
+extracted monitor npns stopped two benches (design failures, note 34 and
+the pending list). The sign-off therefore writes "on the schematic" for
 those figures. Each block's own configuration simulates the whole circuit
 with that block extracted.
 
@@ -95,19 +95,19 @@ The rows of the specification are summarised below.
 
 | Row | Limit | Worst | Unit | Worst at | Status | Figure from |
 |---|---|---|---|---|---|---|
-| VREF at mid code against VR0, typical corner | at least -1.5, at most 1.5 | 0.16456 | % | typ | met | extracted blocks, curvature branch on its schematic |
-| VREF at mid code against VR0, every corner | at least -1.5, at most 1.5 | 0.57302 | % | slow_cold | met | extracted blocks, curvature branch on its schematic |
-| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 14.658 | ppm/C | slow_cold sample 1 | met | extracted blocks, curvature branch on its schematic |
-| VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0748 | % | slow_cold sample 9 | met | extracted blocks, curvature branch on its schematic |
-| VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.002895 |  | fast_hot, sigma/mean of 40 samples | met | extracted blocks, curvature branch on its schematic |
-| Temperature coefficient after trim at typical, stretch | at most 15 | 11.906 | ppm/C | typ sample 13 | met (stretch) | extracted blocks, curvature branch on its schematic |
-| PSRR at 1 kHz | at least 45 | 79.409 | dB | fast_hot | met | extracted blocks, curvature branch on its schematic |
-| Supply current | at most 80 | 57.115 | uA | typ | met | extracted blocks, curvature branch on its schematic |
-| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.0020345 | % | slow_cold | met | extracted blocks, curvature branch on its schematic |
-| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 2.962e-05 | % | typ | met | extracted blocks, curvature branch on its schematic |
-| Loop phase margin with a 10 pF load | at least 50 | 61.997 | deg | fast_hot | met | extracted blocks, curvature branch on its schematic |
-| Phase margin of the curvature branch's current loop | at least 50 | 82.788 | deg | fast_hot | met | extracted blocks, curvature branch on its schematic |
-| Model against transistors, VREF at mid code from -40 to 125 C | at most 1 | 0.3094 | mV | fast_hot | met | model against the transistors |
+| VREF at mid code against VR0, typical corner | at least -1.5, at most 1.5 | 0.16515 | % | typ | met on the schematic | extracted blocks, start-up block on its schematic |
+| VREF at mid code against VR0, every corner | at least -1.5, at most 1.5 | 0.57368 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
+| Temperature coefficient after trim, box method, -40 to 125 C | at most 40 | 15.103 | ppm/C | slow_cold sample 1 | met on the schematic | extracted blocks, start-up block on its schematic |
+| VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0742 | % | fast_hot sample 30 | met on the schematic | extracted blocks, start-up block on its schematic |
+| VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.0029776 |  | fast_hot, sigma/mean of 40 samples | met on the schematic | extracted blocks, start-up block on its schematic |
+| Temperature coefficient after trim at typical, stretch | at most 15 | 11.14 | ppm/C | typ sample 30 | met on the schematic (stretch) | extracted blocks, start-up block on its schematic |
+| PSRR at 1 kHz | at least 45 |  | dB |  | not measured | extracted blocks, start-up block on its schematic |
+| Supply current | at most 80 | 57.498 | uA | typ | met on the schematic | extracted blocks, start-up block on its schematic |
+| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.053788 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
+| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 1.3216e-05 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
+| Loop phase margin with a 10 pF load | at least 50 |  | deg |  | not measured | extracted blocks, start-up block on its schematic |
+| Phase margin of the curvature branch's current loop | at least 50 |  | deg |  | not measured | extracted blocks, start-up block on its schematic |
+| Model against transistors, VREF at mid code from -40 to 125 C | at most 1 | 0.3121 | mV | fast_hot | met on the schematic | model against the transistors |
 | Effective temperature exponent of the saturation current, m' | no limit | 4.1894 |  | typ | measured (stretch) | block run |
 | Temperature exponent of the collector current, n | no limit | 0.99713 |  | typ | measured (stretch) | block run |
 | Zero-drift target VR0 = VG(0) + (m' - n) VT0 | no limit | 1.0639 | V | typ | measured (stretch) | block run |
@@ -115,33 +115,37 @@ The rows of the specification are summarised below.
 | VREF at mid code against VR0, core extracted, every corner (signoff/vref_core.toml) | at least -1.5, at most 1.5 | 0.57306 | % | slow_cold | met | extracted core |
 | VREF at mid code against VR0, op-amp extracted, every corner (signoff/vref_opamp.toml) | at least -1.5, at most 1.5 | 0.57433 | % | slow_cold | met | extracted op-amp |
 | VREF at mid code against VR0, trim ladder extracted, every corner (signoff/vref_trim.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted trim ladder |
-| VREF at mid code against VR0, curvature branch extracted, every corner (signoff/vref_curv.toml) | at least -1.5, at most 1.5 | 0.57503 | % | slow_cold | met | extracted curvature branch |
+| VREF at mid code against VR0, curvature branch extracted, every corner (signoff/vref_curv.toml) | at least -1.5, at most 1.5 | 0.57481 | % | slow_cold | met | extracted curvature branch |
 | VREF at mid code against VR0, bias block extracted, every corner (signoff/vref_bias.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted bias block |
-| VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted start-up circuit |
+| VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57434 | % | slow_cold | met | extracted start-up block |
 
-Every row of the project is met but one. After supply dips to 0 to 1.0 V
-with 1 us edges held only 2 us, VREF still peaks up to 92.7 % above its value
-before the dip at typ (brownout_fast_short_peak, pending, design failures
-note 18); every other dip of the grid from 0 V to 2.5 V, held 2 us or 100 us
-with 1 us or 10 us edges, stays under 5 % (at most 4.3 %), and VREF is
-within 1 % of its value 20 us after every return. The stretch rows of noise
-at 10 Hz at fast_hot (1171 nV/rtHz against 1000), of noise from 0.1 to
-10 Hz (6.88 uV at typ against 5 uV) and of the start-up time at slow_cold
-(up to 15.5 us against an aim of 10 us) miss their bounds; stretch rows
-gate nothing.
+The brown-out reset closes the short-dip overshoot: every dip of the grid
+(0 to 2.5 V, held 2 us and 100 us, 1 us and 10 us edges) stays at most
+3.64 % above its value before the dip at every corner, and within 1 % 20 us
+after the return. The thresholds, hysteresis, stretch and added current of
+the monitor, READY's delay and edge, and VREF's error while READY is high on
+ramps, are met at every corner and sample. Open, with their attempts in the
+design failures: V-shaped dips just below the falling threshold leave no
+reset and peak 5.05 % at slow_cold (note 28); READY stays high 0.7 us into a
+dip to 2.0 V at slow_cold with VREF 2.59 % off (note 32); READY stays high
+after VREF is held at VDD and released (ready_error_restart); and the
+start-up after the reset's release takes 14.2 to 16.0 us at slow_cold
+against 10 us (note 27). That run also missed ramp_1us_settle (1.24 % at
+slow_cold, note 33), which the later commit's shorter stretch meets in a
+scratch run (0.14 %).
 
-The last line of the run on signoff/vref.toml is SIGNOFF OPEN: all that
-fails is on the pending list, which holds that brown-out row and the
-curvature branch's extraction in the whole circuit's rows. The runs on the
+The last line of the run on signoff/vref.toml was SIGNOFF FAIL on that one
+row; all else that fails is on the pending list. The runs on the
 configurations of the core, the op-amp, the trim ladder, the curvature
-branch, the bias block and the start-up circuit end in SIGNOFF PASS (DRC,
+branch, the bias block and the start-up block end in SIGNOFF PASS (DRC,
 LVS, extraction, their row at the three corners and their faults). The
 macro's configuration, signoff/vref_top.toml, stands open until the macro is
 assembled. Only a last line of SIGNOFF PASS is signed off. The planted
 faults are caught: the input pair's gates swapped and an emitter strip
-shorted (LVS of the core), the load mirror's diode on the wrong side (LVS of
-the op-amp) and the ec mirror drawn 1:3, which moves the model bench's
-mirror ratio to 3.0 (curvature_current_match).
+shorted (LVS of the core), the load mirror's diode on the wrong side, drawn
+and in the schematic alike (opamp_vref_mid_code, signoff/vref_opamp.toml)
+and the ec mirror drawn 1:3, drawn and in the schematic alike, which moves
+the model bench's mirror ratio to 3.0 (curvature_current_match).
 
 ## 3 Drawn blocks
 
@@ -189,7 +193,7 @@ the project measures two of the kit's rules itself on every drawn block
 ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25), with
 `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of a
 substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
-lines. It reports no violation on any block (CI run of commit 1b23461). Its tests build
+lines. It reports no violation on any block (CI run of commit a1a0ecb). Its tests build
 small layouts with a known answer.
 
 ## 4 Model
@@ -225,11 +229,15 @@ The make targets are listed below.
 | `make nodeset` | rewrites the generated nodesets in `benches/` |
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
-`.ci/run` installs Icarus Verilog when it is missing and the Python
-packages, and calls `make test`. On a clean clone of commit 1b23461 with an
-empty HOME, the whole CI run took 1364 s (22 min 44 s) on 8 cores, of which
-the specification check of signoff/vref.toml took 1302 s and its fault check
-53 s; the block configurations run beside it.
+`.ci/run` installs Icarus Verilog and GNU time when they are missing and the
+Python packages, and calls `make test` under `/usr/bin/time`. On a clean
+clone of commit a1a0ecb with an empty HOME, `make test` took 37 min of wall
+time on 8 cores and 14,174 s of user and 74 s of system CPU time, against
+the 12,000 s that a machine with fewer cores allows; the specification
+check of signoff/vref.toml took 2,054 s of it. That run failed on one row
+(ramp_1us_settle, VREF 1.24 % off 20 us after a 1 us ramp at slow_cold,
+design failures note 33), which the later commit's shorter reset stretch
+meets in a scratch run; no full CI run was made on the later commit.
 
 ## 6 Files
 
