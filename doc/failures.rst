@@ -671,6 +671,9 @@ samples at fast_hot, in the held block's reset node or in Q1's first unit
 of the triangle's block at its falling trip (scratch runs, start-up block
 on its schematic). The same bench ran all 120 samples with the
 19-segment resistor in the CI run of commit a1a0ecb. Running the held block
-only in an operating point, a step limit of 4 us, and the default trtol
-each left failing samples. The cause is not found; the bench stands as in
-that CI run apart from the held block's operating point.
+only in an operating point, a step limit of 4 us, the default trtol,
+rshunt=1e12, maxord=2 and reltol=1e-3 each left 4 to 12 failing samples.
+The cause is not found. A chatter of the comparator at its trip, where the
+hysteresis switch moves the divider's tap only through the divider's own
+time constant, is a candidate that no run has checked. The bench stands as
+in that CI run apart from the held block's operating point.
