@@ -79,11 +79,9 @@ alterparam edge = $&edge
 alterparam hold = $&hold
 let period = 2 * edge + hold + 50u
 let tstop = 80u + 6 * period
-let supply_top = 0
 let peak_worst = -100
 let settle_worst = 0
 let ready_worst = 0
-let depth = 0
 reset
 tran 0.05u $&tstop
 meas tran supply_top find v(vdd) at=75u

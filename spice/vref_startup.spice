@@ -201,8 +201,9 @@ xokn    ok      low     vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p 
 * so the loop restarts on a settled supply. rppd sets the time, because
 * rhigh moves by 0.6 to 1.45 times over the corners; 1.0 MOhm and 5 pF give
 * about 3 us to 40 % of the supply. At 1.2 MOhm the release at slow_cold came
-* so late that VREF was 1.2 % off 20 us after a 1 us ramp. Any dip below the falling threshold empties
-* the capacitor at once, so even a short one gets the whole stretch.
+* so late that VREF was 1.2 % off 20 us after a 1 us ramp. Any dip below the
+* falling threshold empties the capacitor at once, so even a short one gets
+* the whole stretch.
 xrst1   ok    rst1  vss rppd w=0.5u l=120u
 xrst2   rst1  rst2  vss rppd w=0.5u l=120u
 xrst3   rst2  rst3  vss rppd w=0.5u l=120u
@@ -252,9 +253,9 @@ xm6off  d1      resetb  vdd   vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p 
 * -----------------------------------------------------------------------------
 * READY
 * -----------------------------------------------------------------------------
-* READY rises once the reset, the injector and the op-amp's headroom limiter
-* have all stayed idle for the settling delay (3.1 MOhm of rhigh into 4 pF),
-* and falls at once when any of them acts.
+* READY rises once the reset, the injector, the op-amp's headroom limiter and
+* the fast-drop sensor below have all stayed idle for the settling delay
+* (3.1 MOhm of rhigh into 4 pF), and falls at once when any of them acts.
 xrrd1   vdd    rrd1   vss rhigh w=0.5u l=120u
 xrrd2   rrd1   rrd2   vss rhigh w=0.5u l=120u
 xrrd3   rrd2   rrd3   vss rhigh w=0.5u l=120u
