@@ -13,7 +13,7 @@
 * With ngspice's default truncation error control a dip to 0 V stopped with
 * a time step too small in a core npn13G2 at the reset's release; trtol=1
 * runs every case, as on the ramps.
-.option trtol=1 interp
+.option trtol=1
 
 * -----------------------------------------------------------------------------
 * Case settings
@@ -72,8 +72,12 @@ cready ready 0 50f
 * from 10 us after the return. During the edges, and the loop's settling
 * after them, VREF moves by the loop's supply rejection, which READY does
 * not bound; the datasheet gives that excursion against the edge's slope.
-* The print step of 50 ns is kept as the output (interp), because the full
-* set of time points of the long run took more system time than the run.
+* The step limit is 0.2 us. Against the 50 ns limit of the CI run of commit
+* a1a0ecb (whose reset stretch had 19 segments), the twelve runs of the grid
+* gave the same worst peaks within 0.02 % of VREF and the same errors while
+* READY is high within 0.01 %, in 1,830 s of CPU time against about 3,110 s
+* (scratch runs, start-up block on its schematic). With interp and this
+* limit ngspice wrote a false waveform, so every time point is kept.
 .control
 alterparam edge = $&edge
 alterparam hold = $&hold
@@ -83,7 +87,7 @@ let peak_worst = -100
 let settle_worst = 0
 let ready_worst = 0
 reset
-tran 0.05u $&tstop
+tran 0.2u $&tstop 0 0.2u
 meas tran supply_top find v(vdd) at=75u
 let ready_half = 0.5 * supply_top
 let index = 0

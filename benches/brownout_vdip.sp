@@ -26,10 +26,12 @@ brownout_vdip: VREF after V-shaped dips just below the falling threshold
 * Lone start-up block
 * -----------------------------------------------------------------------------
 vlone   lone   0 pwl(0 0 2m {3.6 * (1 - macro)} 4m 0)
-xlone   lone   0 lonevref lonedl 0 loneready vref_startup
+xlone   lone   0 lonevref lonedl loned2 0 loneready vref_startup
 clonev  lonevref 0 10p
 rlonev  lonevref 0 270k
-clonedl lonedl 0 4p
+* idle first-stage diodes on d1 and d2, as on the threshold bench
+xloned1 lonedl lonedl lone lone sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
+xloned2 loned2 loned2 lone lone sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
 clonerd loneready 0 50f
 
 * -----------------------------------------------------------------------------
@@ -59,7 +61,7 @@ cready ready 0 50f
 * threshold to the reset's last release, so a dip that left no reset shows
 * a negative stretch.
 .control
-tran 5u 4m 0 10u
+tran 1u 4m 0 1u
 meas tran rise_at when v(xlone.ok)=1.1 rise=1
 meas tran fall_at when v(xlone.ok)=1.1 fall=last
 meas tran vdip_rise_v find v(lone) at=rise_at

@@ -51,11 +51,15 @@ cready ready 0 50f
 * -----------------------------------------------------------------------------
 * Each case is judged against its own final value, the mean over its last
 * 10 us. The highest VCE of Q1, Q2, Q3 and the Qc group is kept over all cases.
+* The step limit is 0.2 us, one print step. Against 0.1 us it moved no peak
+* by more than 0.02 % of VREF and no VCE by more than 1 mV, and took a
+* quarter less CPU time (scratch runs at the three corners, against the CI
+* run of commit a1a0ecb).
 .control
 set vces = ( )
 
 * 10 us ramp
-tran 0.1u 100u
+tran 0.2u 100u 0 0.2u
 meas tran final10 avg v(vref) from=90u to=100u
 let overshoot = 100 * (v(vref) / final10 - 1)
 meas tran ramp10us_peak_pct max overshoot
@@ -72,7 +76,7 @@ set vces = ( $vces $&vce10_q1 $&vce10_q2 $&vce10_q3 $&vce10_qc )
 * 100 us ramp
 alterparam ramp = 100u
 reset
-tran 0.1u 300u
+tran 0.2u 300u 0 0.2u
 meas tran final100 avg v(vref) from=290u to=300u
 let overshoot = 100 * (v(vref) / final100 - 1)
 meas tran ramp100us_peak_pct max overshoot
@@ -91,7 +95,7 @@ alterparam ramp = 10u
 alterparam tdip = 100u
 alterparam vlow = 1.5
 reset
-tran 0.1u 250u
+tran 0.2u 250u 0 0.2u
 meas tran final_dip15 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_dip15 - 1)
 meas tran dip15_peak_pct max overshoot from=100u to=250u
@@ -108,7 +112,7 @@ set vces = ( $vces $&vce_dip15_q1 $&vce_dip15_q2 $&vce_dip15_q3 $&vce_dip15_qc )
 
 alterparam vlow = 2.0
 reset
-tran 0.1u 250u
+tran 0.2u 250u 0 0.2u
 meas tran final_dip20 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_dip20 - 1)
 meas tran dip20_peak_pct max overshoot from=100u to=250u
@@ -127,7 +131,7 @@ set vces = ( $vces $&vce_dip20_q1 $&vce_dip20_q2 $&vce_dip20_q3 $&vce_dip20_qc )
 alterparam vlow = 1.5
 alterparam slope = 1
 reset
-tran 0.1u 250u
+tran 0.2u 250u 0 0.2u
 meas tran final_slope15 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_slope15 - 1)
 meas tran slope15_peak_pct max overshoot from=100u to=250u
@@ -144,7 +148,7 @@ set vces = ( $vces $&vce_slope15_q1 $&vce_slope15_q2 $&vce_slope15_q3 $&vce_slop
 
 alterparam vlow = 2.0
 reset
-tran 0.1u 250u
+tran 0.2u 250u 0 0.2u
 meas tran final_slope20 avg v(vref) from=240u to=250u
 let overshoot = 100 * (v(vref) / final_slope20 - 1)
 meas tran slope20_peak_pct max overshoot from=100u to=250u

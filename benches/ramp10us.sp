@@ -44,10 +44,12 @@ cready ready 0 50f
 * of supply, before any node of the macro is up. With trtol=1 all 40 samples
 * of each corner ran even with no step limit, and their peaks agreed with a
 * 20 ns limit within 0.02 % of VREF. The step limit here is ngspice's own,
-* one print step.
+* one print step of 0.2 us. At 0.2 us against 0.1 us, 40 samples at fast_hot
+* gave the same READY edge within 0.2 ns and error within 0.001 % (scratch
+* run against the CI run of commit a1a0ecb).
 .option trtol=1
 .control
-tran 0.1u 60u
+tran 0.2u 60u
 meas tran final_v avg v(vref) from=50u to=60u
 let overshoot = 100 * (v(vref) / final_v - 1)
 let error = 100 * abs(v(vref) / final_v - 1)

@@ -59,11 +59,14 @@ shigh  vref             vdd holdhigh 0 hold
 * ringing or at a second operating point shows as a large error. Each final
 * value is used below, so a run that stops early voids the bench. After each
 * restart VREF's error is also taken wherever READY is high.
+* The step limit is 0.2 us, one print step. Against 0.1 us it moved the
+* settling and state errors by under 0.01 % (scratch runs at the three
+* corners, against the CI run of commit a1a0ecb).
 .control
 set ready_errors = ( )
 
 * 10 us ramp, also the settled reference
-tran 0.1u 200u
+tran 0.2u 200u 0 0.2u
 set reference = $curplot
 meas tran settled_v avg v(vref) from=190u to=200u
 let deviation = 100 * abs(v(vref) / settled_v - 1)
@@ -90,7 +93,7 @@ set worst = "$&worst_now"
 alterparam ramp = 10u
 alterparam hold_low = 1
 reset
-tran 0.1u 150u
+tran 0.2u 150u 0 0.2u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran held_low_final_v find v(vref) at=150u
 meas tran held_low_peak_pct max deviation from=140u to=150u
@@ -107,7 +110,7 @@ set worst = "$&worst_now"
 alterparam hold_low = 0
 alterparam hold_bias = 1
 reset
-tran 0.1u 150u
+tran 0.2u 150u 0 0.2u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran bias_off_final_v find v(vref) at=150u
 meas tran bias_off_peak_pct max deviation from=140u to=150u
@@ -124,7 +127,7 @@ set worst = "$&worst_now"
 alterparam hold_bias = 0
 alterparam hold_high = 1
 reset
-tran 0.1u 150u
+tran 0.2u 150u 0 0.2u
 let deviation = 100 * abs(v(vref) / {$reference}.settled_v - 1)
 meas tran held_high_final_v find v(vref) at=150u
 meas tran held_high_peak_pct max deviation from=140u to=150u

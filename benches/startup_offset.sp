@@ -60,6 +60,9 @@ slow vref 0 holdlow 0 hold
 * pair balanced. The 1 ms ramps once needed a 0.2 us step limit, because the
 * loop took over abruptly near VDD = 1.8 V; with trtol=1 and the reset the
 * step is ngspice's own.
+* The step limit is 0.2 us, one print step. Against 0.1 us it moved the
+* restart's error by under 0.001 % and the level by under 0.1 mV (scratch
+* run at slow_cold, against the CI run of commit a1a0ecb).
 .control
 
 * The two halves of M3
@@ -75,7 +78,7 @@ if abs(m3_length - 8u) > 1n
 end
 
 * No offset
-tran 0.1u 200u
+tran 0.2u 200u 0 0.2u
 let balance = v(xdut.xloop.g1) - v(xdut.xloop.xcore.c2)
 meas tran balance_v find balance at=200u
 set balance_none = "$&balance_v"
@@ -88,7 +91,7 @@ alterparam hold_low = 0
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
-tran 0.1u 200u
+tran 0.2u 200u 0 0.2u
 set reference = $curplot
 meas tran plus_settled_v avg v(vref) from=190u to=200u
 let balance = v(xdut.xloop.g1) - v(xdut.xloop.xcore.c2)
@@ -101,7 +104,7 @@ alterparam hold_low = 1
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = -4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = -4.35m
-tran 0.1u 150u
+tran 0.2u 150u 0 0.2u
 meas tran plus_low_final_v find v(vref) at=150u
 meas tran plus_low_bottom_v min v(vref) from=140u to=150u
 let deviation = 100 * abs(v(vref) / {$reference}.plus_settled_v - 1)
@@ -139,7 +142,7 @@ alterparam hold_low = 0
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
-tran 0.1u 200u
+tran 0.2u 200u 0 0.2u
 set reference = $curplot
 meas tran minus_settled_v avg v(vref) from=190u to=200u
 let balance = v(xdut.xloop.g1) - v(xdut.xloop.xcore.c2)
@@ -152,7 +155,7 @@ alterparam hold_low = 1
 reset
 alter @n.xdut.xloop.xamp.x23.nsg13_hv_pmos[delvto] = 4.35m
 alter @n.xdut.xloop.xamp.x32.nsg13_hv_pmos[delvto] = 4.35m
-tran 0.1u 150u
+tran 0.2u 150u 0 0.2u
 meas tran minus_low_final_v find v(vref) at=150u
 meas tran minus_low_bottom_v min v(vref) from=140u to=150u
 let deviation = 100 * abs(v(vref) / {$reference}.minus_settled_v - 1)

@@ -50,6 +50,9 @@ cready ready 0 50f
 * VREF's largest excursion from its value before the steps is printed for
 * each step and edge, for the datasheet. The steps of 0.2 V and 0.6 V stay
 * within 3.0 to 3.6 V and must not reset the macro.
+* The step limit is 0.2 us, one print step. Against 0.1 us it moved no
+* excursion by more than 0.03 % of VREF (scratch runs at the three corners,
+* against the CI run of commit a1a0ecb).
 .control
 let reset_worst = 0
 foreach edge 1u 10u
@@ -58,7 +61,7 @@ foreach edge 1u 10u
   let step2 = 120u + 2 * $edge
   let step3 = 180u + 4 * $edge
   let stop = 240u + 6 * $edge
-  tran 0.1u $&stop
+  tran 0.2u $&stop 0 0.2u
   meas tran before avg v(vref) from=50u to=60u
   let excursion = 100 * (v(vref) / before - 1)
   meas tran low_02 min excursion from=60u to=$&step2

@@ -114,18 +114,22 @@ of VDD with about 1.2 V, so its thresholds stay within a few hundred
 millivolts over process, temperature and mismatch. Below the falling
 threshold the reset is asserted: VREF is pulled to VSS, M6's gate is held at
 VDD and the injector is off. The reset lets go 2 to 5 us after the supply
-passes the rising threshold, timed by 1.2 MOhm of rppd into 5 pF, and any
+passes the rising threshold, timed by 1.0 MOhm of rppd into 5 pF, and any
 reset empties that capacitor at once, so every release restarts the macro
 on a settled supply as a fresh power-up. The comparator needs about a
 microsecond to decide, so a supply that falls two PMOS thresholds below the
 timing capacitor's charge resets the macro at once.
 
 READY rises once the reset, the injector (sensed by a replica), the
-op-amp's headroom limiter and a fast-drop sensor have stayed idle for a
-settling delay of 3.1 MOhm of rhigh into 4 pF, and falls at once when any
-of them acts. READY says that the loop regulates. It does not bound the
-excursion of VREF on fast supply steps that stay above the thresholds,
-which section 5.1 gives against the step's slope.
+op-amp's headroom limiter, a fast-drop sensor and an M6 sense have stayed
+idle for a settling delay of 1.8 MOhm of rppd into 8 pF (6 to 9 us over
+the corners), and falls at once when any of them acts. The M6 sense
+compares the op-amp's output-stage gate d1 with its mirror diode d2, and
+acts when the loop has turned M6 off, as it does while VREF is held or
+pulled down from above its final value. READY says that the loop
+regulates. It does not bound the excursion of VREF on fast supply steps
+that stay above the thresholds, which section 5.1 gives against the step's
+slope.
 
 3 Pins
 ------
@@ -157,8 +161,9 @@ The macro's pins are listed below.
    * - READY
      - output
      - high (VDD) while the reference regulates; low during the brown-out
-       reset, the start-up, headroom limiting, a fast supply drop and the
-       settling delay after them. CMOS level of VDD into up to 50 fF
+       reset, the start-up, headroom limiting, a fast supply drop, M6 held
+       off by the loop and the settling delay after them. CMOS level of VDD
+       into up to 50 fF
 
 4 Operating conditions
 ----------------------
@@ -251,8 +256,7 @@ where the worst lies. The typical value is that of the typ corner, or the
 median of its 40 samples, and is blank for a row that does not run at typ
 or that is a statistic over the samples. The status names the netlist
 that the figure comes from. The whole circuit's rows simulate every drawn
-block extracted but the start-up block, which stays on its schematic
-there (section 12), and each block's configuration simulates the whole
+block extracted, and each block's configuration simulates the whole
 circuit with that block extracted. "Block run" marks figures fitted to
 single blocks, and "model against the transistors" the model's agreement.
 A stretch row is printed and gates nothing.
@@ -513,16 +517,16 @@ The drawn areas are listed below.
      - 188.7 by 23.4
      - 4,413
    * - vref_startup
-     - 210.2 by 191.7
-     - 40,291
+     - 210.0 by 198.7
+     - 41,711
    * - Sum of the blocks
      -
-     - 142,563 (0.143 mm2)
+     - 143,983 (0.144 mm2)
 
-The blocks alone take 0.143 mm2, over the 0.11 mm2 budget of the drawn
+The blocks alone take 0.144 mm2, over the 0.11 mm2 budget of the drawn
 macro. The start-up block grew from 2,568 um2 with the supply monitor and
-READY: its resistor field (about 14 mm of rhigh and 2.3 mm of rppd) sets
-about 12,000 um2, and its three device tiers and an empty region beside the
+READY: its resistor field (about 13 mm of rhigh and 5.8 mm of rppd) sets
+about 14,000 um2, and its three device tiers and an empty region beside the
 npn array take the rest. A denser placement of those tiers is open (section
 12). The macro's own area, with the VDD and VSS ring and the routes between
 the blocks, is set when it is assembled.
@@ -751,18 +755,10 @@ below with the stretch rows that miss their bounds (CI run named in section
      - READY falls only when the limiter engages, 0.7 us after the bottom of
        the dip, while VREF is 2.6 % off (brownout_fast_short_ready and
        brownout_fast_long_ready; note 32, three attempts).
-   * - READY after VREF is held at VDD
-     - READY stays high at fast_hot while the loop pulls VREF down
-       (ready_error_restart); no attempt yet.
    * - Start-up after the reset's release at slow_cold
      - 14.2 to 16.0 us against 10 us (startup_after_release; note 27).
-   * - Start-up block extracted in the whole circuit's rows
-     - Its extracted monitor npns (Nx = 1, self-heating on) stopped the
-       threshold and V-dip benches, so the whole circuit's rows simulate the
-       block from its schematic; its own configuration simulates it
-       extracted.
    * - Area
-     - The blocks take 0.143 mm2 against the 0.11 mm2 budget; the start-up
+     - The blocks take 0.144 mm2 against the 0.11 mm2 budget; the start-up
        block's device tiers are to be placed more densely.
    * - Noise from 0.1 to 10 Hz (stretch)
      - Misses 5 uV at every corner that ran (design failures, note 19).

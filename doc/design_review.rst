@@ -512,7 +512,8 @@ built. Each fix was taken into the plan and then built as below.
      - serious
      - READY needs the limiter idle for its settling delay and falls when
        the limiter's hold node rises, when the injector runs, when the
-       reset comes, and when the supply falls fast by one PMOS threshold.
+       reset comes, when the supply falls fast by one PMOS threshold, and
+       when the loop holds M6 off (failure note 36).
      - Rows ready_error_ramp_1ms, ready_error_ramp_10us,
        ready_error_ramp_1us, ready_error_restart and the four grid READY
        rows at every corner.

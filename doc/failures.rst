@@ -646,9 +646,21 @@ stay open with these attempts.
    * - 3 As 2, with READY's output stage gated by the hold node directly
        (not built)
      - 0.75 us, later than 2
+   * - 4 As 2 with the start-up block drawn, its sense widened from 1 by
+       1 um to 4 by 0.5 um and READY's discharge from 2 to 8 um (built)
+     - 2.64 % (scratch run on the extracted block); the same change took
+       the drawn block's dip to 2.0 V at typ from 2.27 % to 0.004 %
 
 With a slow fall (3.0 V to 1.5 V in 1 ms at slow_cold) READY falls at
 2.158 V, 15 mV of supply before VREF leaves 1 %.
+
+With the start-up block drawn, the comparator is slower and the falling
+threshold lower than on the schematic (notes 37 and 38), and the dip to
+2.0 V at typ left no reset either. There READY fell 0.1 us after the end of
+the edge, with VREF 2.27 % low, because the sense's 1 by 1 um PMOS raised
+its output only slowly near its threshold. Raising both thresholds by
+about 70 mV (one divider segment moved above the tap, on the extracted
+netlist) left 2.27 %, and attempt 4 above met it.
 
 33 Start-up after a 1 us ramp at slow_cold
 ------------------------------------------
@@ -670,10 +682,108 @@ threshold bench (bor) stopped with a time step too small on 1 to 11 of 40
 samples at fast_hot, in the held block's reset node or in Q1's first unit
 of the triangle's block at its falling trip (scratch runs, start-up block
 on its schematic). The same bench ran all 120 samples with the
-19-segment resistor in the CI run of commit a1a0ecb. Running the held block
-only in an operating point, a step limit of 4 us, the default trtol,
+19-segment resistor in the CI run of commit a1a0ecb, and the CI run of
+commit e250a27 stopped on it at typ and slow_cold too. Running the held
+block only in an operating point, a step limit of 4 us, the default trtol,
 rshunt=1e12, maxord=2 and reltol=1e-3 each left 4 to 12 failing samples.
-The cause is not found. A chatter of the comparator at its trip, where the
-hysteresis switch moves the divider's tap only through the divider's own
-time constant, is a candidate that no run has checked. The bench stands as
-in that CI run apart from the held block's operating point.
+
+Scratch runs at fast_hot, 40 samples each, then separated two causes.
+The name in the message is no guide: it is the first npn13G2 instance whose
+current test fails once the step has collapsed (swapping Q1's and Q2's
+first lines in the netlist moved the name to Q2), so every failure names
+a Q1 unit.
+
+- The held block, unpowered during the triangle with its VREF pin held at
+  VR0, stopped samples at the rising trip and at the reset's release. With
+  it taken out of the deck, no sample stopped on the rising side.
+- The falling trip still stopped 4 of 40 samples at a step limit of 10 us
+  (3 of 40 with reltol=1e-5). A 200 fF capacitor on the hysteresis tap,
+  trap integration, itl4=100, abstol=1e-11 (20 of 40), vntol=1e-7 and
+  chgtol=1e-16 each left 7 to 20 failing; gmin=1e-10 moved the thresholds
+  by 46 mV and was not taken. Each single change ran the one failing
+  sample that was tried, so the stop is a numerical one at the trip's
+  fast edge, not a property of one sample.
+
+Fix: the held block has a bench of its own (bor_current, an operating
+point), and the triangle runs with a step limit of 1 us. All 40 samples
+then ran at typ, slow_cold and fast_hot (scratch runs): rising at most
+2.63 V, falling at least 1.88 V, hysteresis 147 to 198 mV, stretch 2.60 to
+3.51 us. The triangle costs about 200 s of CPU a corner against 115 s.
+
+35 Small-signal benches: READY's settling node still moving at slow_cold
+-----------------------------------------------------------------------
+
+The supply rejection and loop benches at slow_cold stopped on their own
+check that no pin of the held operating point carries more than 1 nA: the
+settling node of READY carried 1.27 nA (scratch run of psrr at slow_cold,
+start-up block on its schematic). That node charges through about 4 MOhm
+into 4 pF from the end of the start-up, near 30 us at slow_cold, and was
+still about 5 mV below the supply at 150 us. Fix: the power-up of these
+benches runs 200 us and keeps its last 10 us; psrr at slow_cold then ran
+(scratch run).
+
+36 READY high while the loop pulls VREF down from VDD
+-----------------------------------------------------
+
+In the restart case that holds VREF at VDD and lets it go at 50 us, READY
+stayed high during the hold at typ and fast_hot, and VREF's error while
+READY was high reached 209 % and 239 % (CI run of commit a1a0ecb). Nothing
+that READY watched sees VREF above its final value: the reset, the
+injector and the limiter are idle, and the loop simply turns M6 off.
+
+Attempts, each a scratch run of the restart case at typ, slow_cold and
+fast_hot with the start-up block on its schematic:
+
+1. M6 off sensed against a quarter of the comparator's n2 current. The
+   reference current spread from 1 nA at slow_cold to 16 nA at fast_hot,
+   and after the release the loop drives M6 hard on for a few
+   microseconds while VREF is still near 3 V, so the settling delay,
+   3.4 us at fast_hot, let READY rise with VREF at 2.2 V.
+2. A window on d1 against d2, with a second sense for M6 driven hard on.
+   In regulation d1 sits 0.15 to 0.35 V above d2 (not near zero, because
+   M4 also carries the compensation branch), and while VREF falls from
+   3 V the first stage stays inside that range, so the second sense never
+   acted and READY still rose at fast_hot.
+3. M6 off sensed against a copy of M4's diode (d1 more than about 0.6 V
+   above d2), with the settling delay moved from 3.1 MOhm of rhigh into
+   4 pF to 1.8 MOhm of rppd into 8 pF, so that it runs 6 to 9 us over the
+   corners in place of 3.4 to 9.8 us. READY then stayed low through the
+   hold and the fall, and rose 6 to 9 us after VREF was back, at every
+   corner. This is the design.
+
+37 Stretch of the drawn start-up block too long on the slow triangle
+--------------------------------------------------------------------
+
+With the start-up block extracted, the threshold bench gave a stretch of
+4.66 to 5.15 us over 40 samples at fast_hot, against 2.60 to 2.78 us on the
+schematic and a limit of 5 us (scratch configuration of the whole circuit's
+sign-off with the block's layout, bor bench). On the 2 ms triangle the
+comparator's output crept through the first inverter's threshold for about
+2 us: ok was already high, so the stretch had started, but low stayed
+partly high and the dump transistor, which it drove, held the timing
+capacitor near ground against the 1 MOhm charge. The drawn block's wiring
+capacitance on the comparator's output made that crossing slower than on
+the schematic. The dump now follows ok through one more inverter, and the
+same sample's stretch fell from 5.15 us to 2.49 us (the sample's extracted
+netlist with the two devices added by hand).
+
+38 Hysteresis of the drawn monitor over its limit
+-------------------------------------------------
+
+With the start-up block extracted, the threshold bench gave a hysteresis of
+332 to 340 mV over 40 samples at slow_cold, against 190 to 198 mV on the
+schematic and a limit of 300 mV; the falling threshold had dropped by about
+100 mV (scratch configuration of the whole circuit's sign-off with the
+block's layout). The comparator's output cmp carries about 70 nA, so every
+femtofarad on it adds to the delay with which it follows the slow triangle,
+and that delay adds to both thresholds (note 30). In the drawn block cmp ran
+as a Metal2 trunk in the channel beside low, the output of the inverter it
+drives, and carried 39 fF, 14 fF of it to low. Removing only cmp's
+capacitances from the extracted netlist gave 187 mV; the threshold moved by
+about 3.5 mV for each femtofarad, to whichever net it went. A vss shield
+beside the trunk took cmp to low under 1 fF but left 27 fF to vss and 300
+mV. cmp now runs alone in minimum-width Metal3 in the gap between the first
+two device tiers, with 19 fF in all and under 1 fF to every switching net,
+and the hysteresis at slow_cold is 252 to 257 mV over 40 samples. The rest
+is mostly the length of that run, which the placement of the comparator's
+mirror and first inverter sets.

@@ -25,9 +25,9 @@ TOP_METAL1 = (126, 0)
 CHAINS = [
     ("stretch", "rppd",  120.0, 19, {0: "ok", 16: "tm", 19: "tm"},               0),
     ("pull_up", "rhigh", 100.0, 28, {0: "vdd", 28: "enable"},                    1),
-    ("ready",   "rhigh", 120.0, 8,  {0: "vdd", 8: "settle"},                     1),
     ("emitter", "rhigh", 120.0, 21, {0: "e2", 3: "et", 21: "vss"},               0),
     ("divider", "rhigh", 120.0, 64, {0: "vdd", 27: "b", 61: "bh", 64: "vss"},    0),
+    ("ready",   "rppd",  120.0, 29, {0: "vdd", 29: "settle"},                    0),
 ]
 SEGMENT_W     = 0.5
 SEGMENT_PITCH = 0.68
@@ -41,13 +41,15 @@ FIELD_BOTTOM  = 3.0         # lower end of the bodies
 # MIM capacitors
 # -----------------------------------------------------------------------------
 # Two columns over the resistor field; only Metal1 and Metal3 run under
-# them. Plates of one net abut, others keep PLATE_GAP between their Metal5.
-# Every unit has its TopMetal1 tab and its Metal5 tab at its right edge.
+# them. xcrd reaches past the field's right end, so the npn array starts
+# right of its tabs. Plates of one net abut, others keep PLATE_GAP between
+# their Metal5. Every unit has its TopMetal1 tab and its Metal5 tab at its
+# right edge.
 #   name    size (um)  column  top net   bottom net
 CAPS = [
     ("xct",  57.7, 0, "tm",     "vss"),
-    ("xcrd", 51.6, 0, "settle", "vss"),
-    ("xcdb", 26.0, 1, "b",      "vss"),
+    ("xcdb", 26.0, 0, "b",      "vss"),
+    ("xcrd", 73.0, 1, "settle", "vss"),
     ("xcdt", 31.0, 1, "vdd",    "b"),
 ]
 COLUMN_LEFT = (2.0, 65.3)   # MIM left edges
@@ -75,7 +77,7 @@ NPN_BAR_SPAN  = (-0.975, 0.975)
 COLLECTOR_Y   = (1.02, 1.25)
 BASE_Y        = (-1.26, -1.02)
 EMITTER_HALF  = 0.3
-ARRAY_GAP     = 4.5         # resistor field to the array
+ARRAY_GAP     = 4.5         # resistor field or MIM tabs to the array
 TIE_GAP       = 1.5         # tie row Activ to the npn pSD edge
 
 # Track offsets from the centre of the gap left and right of Q1
@@ -110,24 +112,36 @@ PMOS_LOGIC = [
     [("xinjl", 0.5, 40.0, 1, "inj", "vss", "vdd"),
      ("xinjip", 1.0, 1.0, 1, "injb", "inj", "vdd")],
 ]
+# M6 sense
+PMOS_SENSE = [
+    [("xref", 1.0, 32.0, 1, "refn", "d2", "vdd"),
+     ("xsa", 2.0, 2.0, 1, "m6on", "d1", "vdd")],
+    [("xm6ip", 1.0, 1.0, 1, "m6off", "m6on", "vdd")],
+]
+NMOS_SENSE = [
+    [("xm6in", 1.0, 1.0, 1, "m6off", "m6on", "vss"),
+     ("xbusym", 2.0, 0.5, 1, "settle", "m6off", "vss")],
+    [("xrefn", 1.0, 8.0, 1, "refn", "refn", "vss"),
+     ("xsal", 1.0, 8.0, 1, "m6on", "refn", "vss")],
+]
+
 # Wells of their own, on the source net
 FALL = [("tm", [("xfall1", 1.0, 1.0, 1, "fall1", "fall1", "tm"),
-                ("xrfall", 1.0, 1.0, 1, "rdrop", "vdd", "tm")]),
+                ("xrfall", 4.0, 0.5, 1, "rdrop", "vdd", "tm")]),
         ("fall1", [("xfall2", 1.0, 1.0, 1, "drop", "vdd", "fall1")])]
 NMOS_LOGIC = [
     [("xnoinj", 1.0, 1.0, 1, "enable", "reset", "vss"),
      ("xclear", 2.0, 1.0, 1, "vref", "reset", "vss"),
      ("xbusyr", 2.0, 0.5, 1, "settle", "reset", "vss")],
     [("xmhys", 1.0, 1.0, 1, "bh", "low", "vss"),
-     ("xokn", 1.0, 1.0, 1, "ok", "low", "vss"),
-     ("xdump", 4.0, 0.5, 1, "tm", "low", "vss")],
+     ("xokn", 1.0, 1.0, 1, "ok", "low", "vss")],
     [("xtm1n", 1.0, 1.0, 1, "tmb", "tm", "vss"),
      ("xtm2n", 1.0, 1.0, 1, "done", "tmb", "vss")],
     [("xrs1n", 2.0, 1.0, 1, "reset", "ok", "rsmid"),
      ("xrs2n", 2.0, 1.0, 1, "rsmid", "done", "vss")],
     [("xinjin", 1.0, 1.0, 1, "injb", "inj", "vss"),
      ("xbusye", 2.0, 0.5, 1, "settle", "injb", "vss")],
-    [("xbusyd", 2.0, 0.5, 1, "settle", "rdrop", "vss"),
+    [("xbusyd", 8.0, 0.5, 1, "settle", "rdrop", "vss"),
      ("xbusyh", 2.0, 0.5, 1, "settle", "hold", "vss")],
     [("xrdy1n", 1.0, 1.0, 1, "notrdy", "settle", "vss"),
      ("xrdy2n", 2.0, 0.5, 1, "ready", "notrdy", "vss")],
@@ -149,17 +163,33 @@ NMOS_ANALOG = [
      ("xlown", 1.0, 1.0, 1, "low", "cmp", "vss")],
 ]
 
+# Dump of the timing capacitor. xokbp sits in a well of its own in tier 3,
+# which has room to spare, since tier 2 already sets the block's width.
+NMOS_DUMP = [
+    [("xdump", 4.0, 0.5, 1, "tm", "okb", "vss")],
+    [("xokbn", 1.0, 1.0, 1, "okb", "ok", "vss")],
+]
+PMOS_DUMP = [
+    [("xokbp", 1.0, 1.0, 1, "okb", "ok", "vdd")],
+]
+
 # Tiers from the channel down, each with the metal of its drops. A deeper
 # tier rises on a higher metal, so its drops pass over the tiers between.
 #   drop metal  left edge  parts side by side: (kind, groups, wells of their own)
 TIERS = [
-    ("Metal3", 2.2, [("n", NMOS_LOGIC + NMOS_ANALOG, [])]),
-    ("Metal4", 114.0, [("p", PMOS_LOGIC, [])]),
-    ("Metal5", 5.2, [("p", [MIRROR], FALL)]),
+    ("Metal3", 2.2, [("n", NMOS_LOGIC + NMOS_ANALOG + NMOS_DUMP, [])]),
+    ("Metal4", 30.6, [("n", NMOS_SENSE, []), ("p", PMOS_SENSE + PMOS_LOGIC, [])]),
+    ("Metal5", 5.2, [("p", [MIRROR], FALL), ("p", PMOS_DUMP, [])]),
 ]
 # Extra room before a group, by its first device, so that drops of one
-# tier miss the trunk vias of the tiers below
-SHIFTS = {"xdetect": 0.25, "xrdy1p": 1.5, "xmc1a": 1.5, "xfall1": 2.5, "xfall2": 0.5}
+# tier miss the trunk vias of the others. The sense part starts under the
+# vss drop of xcdb, whose via its tie tap shares, and the room before xm6in
+# sets its groups where their drops pass between those of tier 1. The room
+# before xtm1n keeps the drops of tier 1's later groups clear of the vias
+# above them. At the tier's end xdump and xokbn stand apart, so that the
+# drain drop of xokbn passes between the inj and injb vias of xinjl and
+# xinjip.
+SHIFTS = {"xtm1n": 2.18, "xdetect": 0.25, "xm6in": 5.74, "xrdy1p": 1.5, "xmc1a": 1.5, "xfall1": 2.5, "xfall2": 0.5}
 
 GROUP_GAP = 2.5
 PART_GAP  = 2.0             # substrate ties to an n-well
@@ -172,16 +202,28 @@ WELL_GAP  = 2.0             # NW.b1 between wells of two nets
 # Metal2 trunks between the upper band and the tiers. Nets of the upper band
 # take the top tracks, nets of both bands the middle ones and nets of the
 # tiers the lowest, so that drops from above and from below rarely meet.
-# Within each of these classes nets whose spans keep apart share a track.
+# The M6 sense's nets come first among the tiers' and so take the tracks
+# just under the upper band's: lower down, their trunk vias over tier 1's
+# left half would meet its Metal3 drops. Within each class nets whose spans
+# keep apart share a track.
 # Ports and probed nets are labelled at the left end of their trunks, ports
 # on the block's edge.
 TRUNKS = ["e2", "et", "b",
-          "vdd", "vss", "c1", "c2", "bh", "tm", "settle", "ok", "enable",
-          "vref", "cmp", "n2", "low", "tmb", "done", "reset", "rsmid", "resetb", "inj",
+          "refn", "m6on", "m6off", "d2",
+          "vdd", "vss", "c1", "c2", "bh", "tm", "settle", "ok", "okb", "enable",
+          "vref", "n2", "low", "tmb", "done", "reset", "rsmid", "resetb", "inj",
           "injb", "notrdy", "ready", "hold", "d1", "drop", "fall1", "rdrop"]
-PORTS  = ["vdd", "vss", "vref", "d1", "hold", "ready"]
+PORTS  = ["vdd", "vss", "vref", "d1", "d2", "hold", "ready"]
 PROBES = ["reset", "enable", "ok", "tm", "settle", "inj", "cmp", "b", "low", "drop",
           "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "n2", "et", "e2", "notrdy"]
+
+# Nets run in Metal3 along the gap between tiers 1 and 2, out of the
+# channel: tier 1 drops to the run and the deeper tiers rise to it. cmp
+# goes there at Metal3's least width, because it is driven by about 70 nA
+# and each fF on it widens the monitor's hysteresis by about 3.5 mV at
+# slow_cold; in the gap no trunk runs beside it.
+UNDER       = ["cmp"]
+UNDER_WIDTH = 0.2
 
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.5
@@ -273,9 +315,10 @@ def draw_chain(block, x0, material, l, count, nodes, phase):
 # MIM capacitors
 # =============================================================================
 def draw_caps(block):
-    """Both columns stacked from the field's bottom, tabs at the right."""
+    """Both columns stacked from the field's bottom; returns the right edge of the tabs."""
     y = {0: FIELD_BOTTOM, 1: FIELD_BOTTOM}
     previous = {}
+    edge = 0.0
     for name, size, column, top, bottom in CAPS:
         if column in previous:
             gap = UNIT_GAP if previous[column] == bottom else PLATE_GAP + 2 * PLATE_EDGE
@@ -298,6 +341,8 @@ def draw_caps(block):
 
         y[column] += size
         previous[column] = bottom
+        edge = max(edge, x_bottom + 0.35)
+    return edge
 
 
 # =============================================================================
@@ -404,7 +449,7 @@ def draw_nmos_part(block, x0, edge, groups):
 
 def draw_pmos_part(block, x0, edge, groups, wells):
     """PMOS groups in an n-well at vdd, then wells of their own; returns the box."""
-    y = edge - (tallest(groups) + 1.9 + 0.62)
+    y = edge - (tallest(groups + [group for _, group in wells]) + 1.9 + 0.62)
     right, bars = place_groups(block, "p", x0 + 2.2, y, groups, "vdd")
     block.tap("vdd", bars[0] + 0.35, y - 1.6)
     parts = [(x0, right + 0.3, bars)]
@@ -489,6 +534,25 @@ def draw_channel(block, y_first, spans, track):
             cluster.append(tap)
 
 
+def draw_under(block, y_run):
+    """Each net of UNDER along y_run, with its drops taken out of the channel."""
+    for net in UNDER:
+        taps = {(x, metal): block.taps.pop((tap_net, x, metal))
+                for tap_net, x, metal in list(block.taps) if tap_net == net}
+        xs = [x for x, _ in taps]
+        run = db.DBox(min(xs) - 0.35, y_run - UNDER_WIDTH / 2, max(xs) + 0.35, y_run + UNDER_WIDTH / 2)
+        block.rect(kit.METAL_LAYERS["Metal3"], run.left, run.bottom, run.right, run.top)
+        block.pads["Metal3"].append((net, run))
+        if net in PROBES:
+            block.label("Metal3", net, run.left + 0.3, y_run)
+        for (x, metal), ys in taps.items():
+            drop = db.DBox(x - DROP_WIDTH / 2, min(ys + [y_run]), x + DROP_WIDTH / 2, max(ys + [y_run]))
+            block.rect(kit.METAL_LAYERS[metal], drop.left, drop.bottom, drop.right, drop.top)
+            block.pads[metal].append((net, drop))
+            if metal != "Metal3":
+                block.via_net(x, y_run, "Metal3", metal, net)
+
+
 # =============================================================================
 # Assembly
 # =============================================================================
@@ -500,13 +564,13 @@ def build(tracks):
     x = FIELD_LEFT
     for name, material, l, count, nodes, phase in CHAINS:
         x = draw_chain(block, x, material, l, count, nodes, phase) + CHAIN_GAP
-    draw_caps(block)
-    draw_array(block, x - CHAIN_GAP + ARRAY_GAP)
+    caps_right = draw_caps(block)
+    draw_array(block, max(x - CHAIN_GAP, caps_right) + ARRAY_GAP)
 
     # Tiers below the channel
     y_first = -1.0
     edge = y_first - TRUNK_PITCH * (tracks - 1) - 1.25
-    boxes = []
+    boxes, gaps = [], []
     for metal, left, parts in TIERS:
         block.drop_metal = metal
         x, bottom = left, edge
@@ -518,7 +582,10 @@ def build(tracks):
             boxes.append(box)
             x, bottom = box.right + PART_GAP, min(bottom, box.bottom)
         edge = bottom - TIER_GAP
+        gaps.append(edge + TIER_GAP / 2)
 
+    # Runs under tier 1, then the channel
+    draw_under(block, gaps[0])
     spans, track, count = plan_channel(block)
     assert count <= tracks, f"{count} tracks do not fit in room for {tracks}"
     draw_channel(block, y_first, spans, track)

@@ -2,7 +2,7 @@
 * vref_startup.spice  Start-up, brown-out reset and READY flag
 * =============================================================================
 
-.subckt vref_startup vdd vss vref d1 hold ready
+.subckt vref_startup vdd vss vref d1 d2 hold ready
 
 * -----------------------------------------------------------------------------
 * Pull-up of the enable node
@@ -225,7 +225,12 @@ xrstd1  tm    rstd1 vss rppd w=0.5u l=120u
 xrstd2  rstd1 rstd2 vss rppd w=0.5u l=120u
 xrstd3  rstd2 tm    vss rppd w=0.5u l=120u
 xct     tm      vss     cap_cmim w=57.7u l=57.7u
-xdump   tm      low     vss   vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* The dump follows ok through one more inverter: from low it stayed half on
+* while the comparator crept through its trip on the slow triangle, and held
+* the drawn block's stretch up to 5.2 us at fast_hot
+xokbp   okb     ok      vdd   vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xokbn   okb     ok      vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xdump   tm      okb     vss   vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * Fast fall: a supply that drops by more than two PMOS thresholds below the
 * charged timing capacitor pulls the comparator's output low at once. The
 * comparator alone runs on 70 nA and misses a 1 us edge.
@@ -253,18 +258,43 @@ xm6off  d1      resetb  vdd   vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p 
 * -----------------------------------------------------------------------------
 * READY
 * -----------------------------------------------------------------------------
-* READY rises once the reset, the injector, the op-amp's headroom limiter and
-* the fast-drop sensor below have all stayed idle for the settling delay
-* (3.1 MOhm of rhigh into 4 pF), and falls at once when any of them acts.
-xrrd1   vdd    rrd1   vss rhigh w=0.5u l=120u
-xrrd2   rrd1   rrd2   vss rhigh w=0.5u l=120u
-xrrd3   rrd2   rrd3   vss rhigh w=0.5u l=120u
-xrrd4   rrd3   rrd4   vss rhigh w=0.5u l=120u
-xrrd5   rrd4   rrd5   vss rhigh w=0.5u l=120u
-xrrd6   rrd5   rrd6   vss rhigh w=0.5u l=120u
-xrrd7   rrd6   rrd7   vss rhigh w=0.5u l=120u
-xrrd8   rrd7   settle vss rhigh w=0.5u l=120u
-xcrd    settle  vss     cap_cmim w=51.6u l=51.6u
+* READY rises once the reset, the injector, the op-amp's headroom limiter,
+* the fast-drop sensor and the M6 sense below have all stayed idle for the
+* settling delay, and falls at once when any of them acts. The delay is
+* 1.8 MOhm of rppd into 8 pF, about 7 us to half the supply at typ. With
+* 3.1 MOhm of rhigh into 4 pF it ran 3.4 us at fast_hot and 9.8 us at
+* slow_cold, and after VREF was held at VDD and let go, READY rose at
+* fast_hot while the loop still pulled VREF down from 2.2 V (failure note 36).
+xrrd1   vdd    rrd1   vss rppd w=0.5u l=120u
+xrrd2   rrd1   rrd2   vss rppd w=0.5u l=120u
+xrrd3   rrd2   rrd3   vss rppd w=0.5u l=120u
+xrrd4   rrd3   rrd4   vss rppd w=0.5u l=120u
+xrrd5   rrd4   rrd5   vss rppd w=0.5u l=120u
+xrrd6   rrd5   rrd6   vss rppd w=0.5u l=120u
+xrrd7   rrd6   rrd7   vss rppd w=0.5u l=120u
+xrrd8   rrd7   rrd8   vss rppd w=0.5u l=120u
+xrrd9   rrd8   rrd9   vss rppd w=0.5u l=120u
+xrrd10  rrd9   rrd10  vss rppd w=0.5u l=120u
+xrrd11  rrd10  rrd11  vss rppd w=0.5u l=120u
+xrrd12  rrd11  rrd12  vss rppd w=0.5u l=120u
+xrrd13  rrd12  rrd13  vss rppd w=0.5u l=120u
+xrrd14  rrd13  rrd14  vss rppd w=0.5u l=120u
+xrrd15  rrd14  rrd15  vss rppd w=0.5u l=120u
+xrrd16  rrd15  rrd16  vss rppd w=0.5u l=120u
+xrrd17  rrd16  rrd17  vss rppd w=0.5u l=120u
+xrrd18  rrd17  rrd18  vss rppd w=0.5u l=120u
+xrrd19  rrd18  rrd19  vss rppd w=0.5u l=120u
+xrrd20  rrd19  rrd20  vss rppd w=0.5u l=120u
+xrrd21  rrd20  rrd21  vss rppd w=0.5u l=120u
+xrrd22  rrd21  rrd22  vss rppd w=0.5u l=120u
+xrrd23  rrd22  rrd23  vss rppd w=0.5u l=120u
+xrrd24  rrd23  rrd24  vss rppd w=0.5u l=120u
+xrrd25  rrd24  rrd25  vss rppd w=0.5u l=120u
+xrrd26  rrd25  rrd26  vss rppd w=0.5u l=120u
+xrrd27  rrd26  rrd27  vss rppd w=0.5u l=120u
+xrrd28  rrd27  rrd28  vss rppd w=0.5u l=120u
+xrrd29  rrd28  settle vss rppd w=0.5u l=120u
+xcrd    settle  vss     cap_cmim w=73u l=73u
 xbusyr  settle  reset   vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xinjs   inj     enable  vref  vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ replica of the injector
 xinjl   inj     vss     vdd   vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
@@ -273,11 +303,26 @@ xinjin  injb    inj     vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p 
 xbusye  settle  injb    vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * A supply that falls fast by one PMOS threshold below the timing capacitor
 * drops READY too, because the limiter engages only once the tail is down,
-* and VREF moved by 18 % before that at slow_cold on a dip to 1.5 V.
-xrfall  rdrop   vdd     tm    tm  sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* and VREF moved by 18 % before that at slow_cold on a dip to 1.5 V. The
+* sense is wide and short so that it acts near its threshold: at 1 by 1 um,
+* with the block drawn, READY fell 0.1 us after the end of a 1 us edge to
+* 2.0 V at typ, with VREF already 2.3 % low.
+xrfall  rdrop   vdd     tm    tm  sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xrdropl rdrop   vdd     vss   vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xbusyd  settle  rdrop   vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xbusyd  settle  rdrop   vss   vss sg13_hv_nmos w=8u l=0.5u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 xbusyh  settle  hold    vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* M6 sense: while VREF is held above its final value, or pulled down from
+* far above it, the loop turns M6 off and d1 rises 0.6 to 1.5 V above d2,
+* against 0.15 to 0.35 V in regulation. The sense is 32 times the reference's
+* W/L, both from VDD, so its drain falls once d1 is about 0.6 V above d2. The
+* reference, a copy of the mirror's diode, takes about 33 nA at fast_hot.
+xref    refn    d2      vdd   vdd sg13_hv_pmos w=1u l=32u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xrefn   refn    refn    vss   vss sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xsa     m6on    d1      vdd   vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xsal    m6on    refn    vss   vss sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm6ip   m6off   m6on    vdd   vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xm6in   m6off   m6on    vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xbusym  settle  m6off   vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xrdy1p  notrdy  settle  vdd   vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrdy1n  notrdy  settle  vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrdy2p  ready   notrdy  vdd   vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ 50 fF in a few ns

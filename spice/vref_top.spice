@@ -10,7 +10,7 @@ xamp   vdd vss tail d1 d2 amp_out nbias q3c hold vref_opamp
 xtrim  vdd vss t0 c1 g1 trim0 trim1 trim2 trim3 trim4 vref_trim
 xcurv  vdd vss vref vb e vcas vt nbias ota_out fgate vref_curv
 xbias  vdd vss vref vcas q3c nbias vref_bias
-xstart vdd vss vref d1 hold ready vref_startup
+xstart vdd vss vref d1 d2 hold ready vref_startup
 
 * Estimated wire loads between blocks
 xw1  vref    vss cparasitic c=60f     $ runs to every block
@@ -22,7 +22,7 @@ xw6  t0      vss cparasitic c=10f
 xw7  c1      vss cparasitic c=10f
 xw8  tail    vss cparasitic c=10f
 xw9  d1      vss cparasitic c=35f     $ pair in the core, load in the op-amp, reset switch
-xw10 d2      vss cparasitic c=15f
+xw10 d2      vss cparasitic c=25f     $ mirror in the op-amp, pair in the core, M6 sense
 xw11 nbias   vss cparasitic c=20f
 xw12 q3c     vss cparasitic c=10f
 xw13 vt      vss cparasitic c=10f

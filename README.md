@@ -14,8 +14,7 @@ sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and every block is drawn
 by its own script from the kit's PCells. Each block's configuration checks
 it in DRC and LVS and simulates the whole circuit with that block
 extracted. The rows of the whole circuit simulate every drawn block
-extracted but the start-up block, which stays on its schematic there
-(section 2). The blocks are not yet
+extracted. The blocks are not yet
 assembled into the placed macro.
 
 ## 1 Block diagram
@@ -71,7 +70,7 @@ The macro's pins are listed below.
 | VSS | supply | ground |
 | VREF | output | reference, 10 pF load |
 | TRIM4..TRIM0 | input | trim code, static, 3.3 V levels; code 16 (TRIM4 high) is mid code |
-| READY | output | high (VDD level) while VREF regulates; low during the brown-out reset, the start-up, headroom limiting, a fast supply drop and the settling delay after them; drives 50 fF |
+| READY | output | high (VDD level) while VREF regulates; low during the brown-out reset, the start-up, headroom limiting, a fast supply drop, M6 held off by the loop and the settling delay after them; drives 50 fF |
 
 ## 2 Results
 
@@ -84,12 +83,9 @@ three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
 passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40 fixed-seed
 mismatch samples per corner where a row names samples. The whole circuit's
 rows (signoff/vref.toml) simulate every drawn block extracted from its
-layout (capacitance only), with estimated wire loads between blocks, except
-the start-up block, which stays on its schematic there because its
-extracted monitor npns stopped two benches (design failures, note 34 and
-the pending list). The sign-off therefore writes "on the schematic" for
-those figures. Each block's own configuration simulates the whole circuit
-with that block extracted.
+layout (capacitance only), with estimated wire loads between blocks. Each
+block's own configuration simulates the whole circuit with that block
+extracted.
 
 The rows of the specification are summarised below.
 
@@ -163,11 +159,11 @@ BLOCK.area_um2 figures from each block's configuration (CI run of commit 7df7ba2
 | vref_curv | Qc's 64 units in an 8 by 8 array with a ring of 28 dummies of Nx = 4, R3 and R4 as equal segments with dummies, ec mirror in one row (O O D O O) | 146.4 by 115.7 | 16,939 |
 | vref_bias | Q3 mirror as one PMOS row with dummies, rhigh trickle as 72 straight segments | 50.0 by 119.9 | 5,996 |
 | vref_trim | 31 graded segments in ladder order in one row with dummies, each switch over the taps it selects, bit buffers at the pins | 188.7 by 23.4 | 4,413 |
-| vref_startup | monitor npns as a 3 by 6 array with Q1 in the middle, every resistor chain as straight segments with the four MIM capacitors over them, matched mirror rows, MOS devices in three tiers below a channel | 210.2 by 191.7 | 40,291 |
+| vref_startup | monitor npns as a 3 by 6 array with Q1 in the middle, every resistor chain as straight segments with the MIM capacitors over them (READY's reaching past the field), matched mirror rows, MOS devices in three tiers below a channel, the comparator's output run apart from the channel | 210.0 by 198.7 | 41,711 |
 
-The blocks add up to 142,563 um2 (0.143 mm2), over the 0.11 mm2 budget of
+The blocks add up to 143,983 um2 (0.144 mm2), over the 0.11 mm2 budget of
 the drawn macro, whose ring and routes come with its assembly. The start-up
-block grew with the supply monitor and READY; about 12,000 um2 of it is its
+block grew with the supply monitor and READY; about 14,000 um2 of it is its
 resistor field, and a denser placement of its device tiers, which leave an
 empty region beside the npn array, is open.
 
