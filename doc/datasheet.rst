@@ -134,7 +134,10 @@ slope.
 3 Pins
 ------
 
-The macro's pins are listed below.
+The macro's pins are listed below, in the port order of the subcircuit
+vref_top. The xschem symbol ``xschem/vref_top.sym`` carries them in the
+same order; a schematic that places it includes ``spice/vref_top.spice``
+in its simulation.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +259,8 @@ where the worst lies. The typical value is that of the typ corner, or the
 median of its 40 samples, and is blank for a row that does not run at typ
 or that is a statistic over the samples. The status names the netlist
 that the figure comes from. The whole circuit's rows simulate every drawn
-block extracted, and each block's configuration simulates the whole
+block extracted but the start-up block, which stays on its schematic
+there (section 12), and each block's configuration simulates the whole
 circuit with that block extracted. "Block run" marks figures fitted to
 single blocks, and "model against the transistors" the model's agreement.
 A stretch row is printed and gates nothing.
@@ -755,6 +759,12 @@ below with the stretch rows that miss their bounds (CI run named in section
      - READY falls only when the limiter engages, 0.7 us after the bottom of
        the dip, while VREF is 2.6 % off (brownout_fast_short_ready and
        brownout_fast_long_ready; note 32, three attempts).
+   * - Start-up block extracted in the whole circuit's rows
+     - With it extracted, a restart after a dip held 100 us at slow_cold is
+       6.4 % low 20 us after the return, a fast 2.0 V dip peaks 5.04 %, and
+       one trim sample finds no operating point in its Nx=1 npns with
+       self-heating on (note 39), so the whole circuit's rows simulate it
+       from its schematic; its own configuration simulates it extracted.
    * - Start-up after the reset's release at slow_cold
      - 14.2 to 16.0 us against 10 us (startup_after_release; note 27).
    * - Area

@@ -787,3 +787,31 @@ two device tiers, with 19 fF in all and under 1 fF to every switching net,
 and the hysteresis at slow_cold is 252 to 257 mV over 40 samples. The rest
 is mostly the length of that run, which the placement of the comparator's
 mirror and first inverter sets.
+
+39 Start-up block extracted in the whole circuit
+------------------------------------------------
+
+With notes 37 and 38 fixed, the whole circuit's configuration simulated the
+start-up block extracted in the CI run of commit cfe1639. Its threshold,
+stretch, grid, V-dip and ramp rows ran, but three new misses came up, all
+at the two ends of the corners:
+
+- After a dip to 1.0 or 1.5 V held 100 us with 1 us edges, VREF was still
+  1.9 % and 6.4 % low 20 us after the return at slow_cold
+  (brownout_fast_long_settle), against 0.035 % with the block on its
+  schematic. A dip that long discharges the whole macro, so the return is a
+  cold start: the rising trip, the 3.5 us stretch and the 16 us from the
+  release to VREF within 1 % (startup_after_release, note 27) leave no
+  margin in 20 us, and the drawn block's slower comparator took the rest.
+- A dip to 2.0 V with 1 us edges in the overshoot bench peaked 5.04 % at
+  slow_cold (overshoot_dip_fast_edge), against 2.31 % on the schematic.
+  That dip lies near the drawn block's falling threshold there.
+- One of 40 trim samples at fast_hot (sample 19) found no operating point:
+  gmin stepping, source stepping and the transient fallback stopped, with a
+  core npn13G2 named in the message. The extracted monitor npns are Nx=1
+  with self-heating on, which note 23 found to give NaN at zero bias.
+
+The whole circuit's rows therefore simulate the start-up block from its
+schematic again, and the item stays on the pending list. The fixes are to
+draw the monitor's npns at Nx=2 or more and to shorten the start-up after
+the release at slow_cold.

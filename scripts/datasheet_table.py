@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("vref", "vref_core", "vref_opamp", "vref_trim", "vref_curv", "vref_bias", "vref_startup")
 
 # The netlists that each configuration's rows simulate
-NETLISTS = {"vref": "extracted blocks",
+NETLISTS = {"vref": "extracted blocks, start-up block on its schematic",
             "vref_core": "extracted core", "vref_opamp": "extracted op-amp",
             "vref_trim": "extracted trim ladder", "vref_curv": "extracted curvature branch",
             "vref_bias": "extracted bias block", "vref_startup": "extracted start-up circuit"}

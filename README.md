@@ -14,7 +14,8 @@ sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and every block is drawn
 by its own script from the kit's PCells. Each block's configuration checks
 it in DRC and LVS and simulates the whole circuit with that block
 extracted. The rows of the whole circuit simulate every drawn block
-extracted. The blocks are not yet
+extracted but the start-up block, which stays on its schematic there
+(section 2). The blocks are not yet
 assembled into the placed macro.
 
 ## 1 Block diagram
@@ -83,7 +84,11 @@ three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
 passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40 fixed-seed
 mismatch samples per corner where a row names samples. The whole circuit's
 rows (signoff/vref.toml) simulate every drawn block extracted from its
-layout (capacitance only), with estimated wire loads between blocks. Each
+layout (capacitance only), with estimated wire loads between blocks, except
+the start-up block, which stays on its schematic there: with it extracted,
+a restart at slow_cold came too late and one trim sample found no
+operating point (design failures, note 39, and the pending list). The
+sign-off therefore writes "on the schematic" for those figures. Each
 block's own configuration simulates the whole circuit with that block
 extracted.
 
@@ -209,7 +214,8 @@ The sign-off command `signoff` is a tool that the project needs. It
 supplies the kit's corner models, runs every bench at every locked corner and
 judges the rows. Besides it, the project needs ngspice 45 with the kit's OSDI
 models, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of
-`requirements.txt`, and Icarus Verilog (iverilog -g2012) for the model.
+`requirements.txt`, Icarus Verilog (iverilog -g2012) for the model, and
+xschem for the symbol's test.
 
 The make targets are listed below.
 
@@ -225,7 +231,7 @@ The make targets are listed below.
 | `make nodeset` | rewrites the generated nodesets in `benches/` |
 | `make npn` | rewrites the generated npn array `spice/vref_npn_array.spice` |
 
-`.ci/run` installs Icarus Verilog and GNU time when they are missing and the
+`.ci/run` installs Icarus Verilog, xschem and GNU time when they are missing and the
 Python packages, and calls `make test` under `/usr/bin/time`. On a clean
 clone of commit a1a0ecb with an empty HOME, `make test` took 37 min of wall
 time on 8 cores and 14,174 s of user and 74 s of system CPU time, against
@@ -245,6 +251,7 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks and the Python command benches, generated nodesets |
 | `layout/` | one layout script a block, their shared drawing helpers (`kit.py`) and the plot of a drawn block |
 | `benches/blocks/` | block testbenches, run by `scripts/run_deck.py` |
+| `xschem/` | the macro's symbol, `vref_top.sym`, with the pins of `vref_top` in its port order; a chip team includes `spice/vref_top.spice` beside it, and `tests/test_symbol.py` netlists it in xschem's batch mode against that order |
 | `vref/` | the VG(T) fit, the trim-code calculator, the box-method TC, the held operating points of the small-signal benches, the model's fits and runs, the noise, noise-source and regulation measurements and the kit-rule measurement |
 | `model/` | the real-number SystemVerilog model, its sweep testbench and its self-checking testbench |
 | `scripts/` | the plot, table, model-term and sweep generators of the documents, and the sign-off run of every configuration |
