@@ -22,12 +22,13 @@ vvref   vrefheld 0 {vr0}
 xheld   vddheldb 0 vrefheld d1held d2held 0 readyheld vref_startup
 
 * First stage in regulation: M3 and M4 as diodes with the pair's half tail
-* on d1 and the half tail and the compensation branch on d2, so that the
-* M6 sense sees d1 above d2 as it does in the loop
+* on d1, and on d2 the largest current that M4 carries in the loop over the
+* corners (7.1 uA), so that the M6 sense sees d1 above d2 and its reference
+* takes no less than it does in the loop
 xmheld  d1held d1held vddheld vddheld sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
 ihalf1  d1held 0 1.25u
 xmheld2 d2held d2held vddheld vddheld sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
-ihalf2  d2held 0 4.25u
+ihalf2  d2held 0 7.1u
 cheld   readyheld 0 50f
 
 * Its logic starts from the regulated state, because an operating point from

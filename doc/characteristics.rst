@@ -2,9 +2,9 @@
 .. characteristics.rst  Characteristics tables, generated
 .. ============================================================================
 .. Written by scripts/datasheet_table.py (make datasheet-table) from the signoff
-.. run of commit a1a0ecb; do not edit.
+.. run of commit d848286; do not edit.
 
-The rows of the specification are listed first (signoff run of commit a1a0ecb).
+The rows of the specification are listed first (signoff run of commit d848286).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -61,46 +61,46 @@ The rows of the specification are listed first (signoff run of commit a1a0ecb).
      - met (stretch), extracted blocks, start-up block on its schematic
    * - PSRR at 1 kHz
      - at least 45
-     - 
-     - 
+     - 84.124
+     - 79.337
      - dB
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - Supply current
      - at most 80
-     - 57.498
-     - 57.498
+     - 57.577
+     - 57.577
      - uA
      - typ
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 10 us supply ramp from 0 V
      - at most 1
-     - 4.6174e-05
-     - 0.053788
+     - 3.5201e-05
+     - 0.04676
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - Worst final VREF error over the start-up cases, no second operating point
      - at most 1
-     - 6.3289e-06
-     - 1.3216e-05
+     - 6.2634e-06
+     - 1.2981e-05
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - Loop phase margin with a 10 pF load
      - at least 50
-     - 
-     - 
+     - 71.118
+     - 61.372
      - deg
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - Phase margin of the curvature branch's current loop
      - at least 50
-     - 
-     - 
+     - 83.134
+     - 82.131
      - deg
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot
+     - met, extracted blocks, start-up block on its schematic
    * - Model against transistors, VREF at mid code from -40 to 125 C
      - at most 1
      - 0.3114
@@ -174,7 +174,7 @@ The rows of the specification are listed first (signoff run of commit a1a0ecb).
    * - VREF at mid code against VR0, start-up circuit extracted, every corner
      - at least -1.5, at most 1.5
      - 0.16625
-     - 0.57434
+     - 0.57436
      - %
      - slow_cold
      - met, extracted start-up circuit
@@ -208,8 +208,8 @@ The rows that the project adds follow, from the same run.
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF step between adjacent trim codes, 27 C
      - at most 0.16
-     - 0.13836
-     - 0.13836
+     - 0.13837
+     - 0.13837
      - %
      - typ
      - met, extracted blocks, start-up block on its schematic
@@ -230,7 +230,7 @@ The rows that the project adds follow, from the same run.
    * - Worst final VREF error with 4 sigma of op-amp offset, held low and 1 ms ramp
      - at most 1
      - 
-     - 2.1691e-05
+     - 2.1257e-05
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
@@ -250,71 +250,71 @@ The rows that the project adds follow, from the same run.
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 10 us supply ramp
      - at most 5
-     - 0.52829
-     - 0.70724
+     - 0.53731
+     - 0.70391
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 100 us supply ramp
      - at most 5
-     - 0.25705
-     - 0.9886
+     - 0.27278
+     - 1.0008
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp
      - at most 5
-     - 0.26334
-     - 0.82361
+     - 0.27222
+     - 0.84802
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above final after dips to 1.5 V and 2.0 V, edges at the 10 us ramp's slope
      - at most 5
-     - 0.52179
-     - 1.9255
+     - 0.54863
+     - 1.1998
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above final after dips to 1.5 V and 2.0 V with 1 us edges
      - at most 5
-     - 0.94233
-     - 1.7343
+     - 0.93344
+     - 2.226
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp, ff at 3.6 V and -40 C
      - at most 5
      - 
-     - 0.38985
+     - 0.39946
      - %
      - fast_hot temp=-40
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp with a 1 uA load
      - at most 5
-     - 0.2278
-     - 0.85676
+     - 0.23594
+     - 0.8794
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 ms supply ramp, tt at 3.0 V and -40 C
      - at most 5
      - 
-     - 0.19073
+     - 0.19525
      - %
      - typ temp=-40 vdd=3.0
      - met, extracted blocks, start-up block on its schematic
    * - Lowest VDD with VREF within 1 % of final on a 1 ms ramp
      - at most 3
-     - 2.3267
-     - 2.4468
+     - 2.3248
+     - 2.4445
      - V
      - fast_hot
      - met (stretch), extracted blocks, start-up block on its schematic
    * - Highest VCE of Q1, Q2, Q3 and the Qc group over the 10 us and 100 us ramps and the dips
      - at most 1.2
      - 0.67741
-     - 0.77637
+     - 0.77619
      - V
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
@@ -341,270 +341,270 @@ The rows that the project adds follow, from the same run.
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 10 us supply ramp, mismatch samples
      - at most 1
-     - 5.1156e-05
-     - 0.085663
+     - 4.1706e-05
+     - 0.081399
      - %
-     - slow_cold sample 35
+     - slow_cold sample 34
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 10 us supply ramp, mismatch samples
      - at most 5
-     - 0.51676
-     - 0.83315
+     - 0.53578
+     - 0.84666
      - %
      - fast_hot sample 16
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 1 us edges, held 2 us
      - at most 5
-     - 1.4768
-     - 3.6441
+     - 1.4549
+     - 3.6869
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 1 us edges, held 2 us
      - at most 1
-     - 0.00011377
-     - 0.0075223
+     - 9.5848e-05
+     - 0.0058481
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 1 us edges, held 100 us
      - at most 5
-     - 1.3863
-     - 1.3863
+     - 1.3731
+     - 1.3731
      - %
      - typ
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 1 us edges, held 100 us
      - at most 1
-     - 0.00014809
-     - 0.084951
+     - 0.00015626
+     - 0.036169
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 10 us edges, held 2 us
      - at most 5
-     - 3.2809
-     - 3.2809
+     - 3.2976
+     - 3.2976
      - %
      - typ
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 10 us edges, held 2 us
      - at most 1
-     - 6.2897e-05
-     - 0.0089213
+     - 5.1612e-05
+     - 0.0046526
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, dips to 0 to 2.5 V, 10 us edges, held 100 us
      - at most 5
-     - 0.5359
-     - 0.69903
+     - 0.54611
+     - 0.70884
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, dips to 0 to 2.5 V, 10 us edges, held 100 us
      - at most 1
-     - 6.5328e-05
-     - 0.024783
+     - 6.1586e-05
+     - 0.0095325
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its final value over a 1 us supply ramp from 0 V
      - at most 5
-     - 0.52861
-     - 0.70412
+     - 0.54978
+     - 0.70269
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after a 1 us supply ramp from 0 V
      - at most 1
-     - 0.00021454
-     - 1.2381
+     - 0.00021471
+     - 0.11472
      - %
      - slow_cold
-     - missed, extracted blocks, start-up block on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Time from the end of a 10 us supply ramp to VREF within 1 % of final, mismatch samples
      - at most 20
-     - 9.1346
-     - 18.732
+     - 8.7277
+     - 18.233
      - us
      - slow_cold sample 4
      - met, extracted blocks, start-up block on its schematic
    * - Time from the end of a 10 us supply ramp to VREF within 1 % of final, half the limit
      - at most 10
-     - 9.1346
-     - 18.732
+     - 8.7277
+     - 18.233
      - us
      - slow_cold sample 4
      - missed (stretch), extracted blocks, start-up block on its schematic
    * - Supply at which the brown-out reset trips on a rising supply
      - at most 2.8
-     - 
-     - 
+     - 2.2495
+     - 2.6308
      - V
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot sample 12
+     - met, extracted blocks, start-up block on its schematic
    * - Supply at which the brown-out reset trips on a falling supply
      - at least 1.6
-     - 
-     - 
+     - 2.0764
+     - 1.8808
      - V
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - slow_cold sample 15
+     - met, extracted blocks, start-up block on its schematic
    * - Rising less falling brown-out threshold
      - at least 50, at most 300
-     - 
-     - 
+     - 173.69
+     - 147.41
      - mV
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot sample 4
+     - met, extracted blocks, start-up block on its schematic
    * - Reset held after the supply passes the rising threshold
      - at least 2, at most 5
-     - 
-     - 
+     - 2.8125
+     - 2.273
      - us
-     - 
-     - not measured, extracted blocks, start-up block on its schematic
+     - fast_hot sample 28
+     - met, extracted blocks, start-up block on its schematic
    * - Supply current of the monitor and READY in regulation, start-up block less its pull-up
      - at most 1
-     - 0.38381
-     - 0.78119
+     - 0.45643
+     - 0.85279
      - uA
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - Time from the reset's release to VREF within 1 % of final, 10 us ramp
      - at most 10
-     - 8.4315
-     - 15.968
+     - 8.4874
+     - 16.029
      - us
      - slow_cold sample 4
      - missed, extracted blocks, start-up block on its schematic
    * - Time from the end of a 10 us supply ramp to READY high
      - at most 30
-     - 13.539
-     - 25.734
+     - 14.016
+     - 23.677
      - us
      - slow_cold sample 4
      - met, extracted blocks, start-up block on its schematic
    * - READY's rise from 10 % to 90 % of the supply into 50 fF
      - at most 100
-     - 36.495
-     - 36.85
+     - 40.44
+     - 59.49
      - ns
-     - typ sample 22
+     - fast_hot sample 38
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error against final while READY is high, 10 us ramp
      - at most 1
-     - 0.0047903
-     - 0.030844
+     - 0.0068146
+     - 0.0081627
      - %
-     - fast_hot sample 22
+     - fast_hot sample 30
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error against final while READY is high, 1 us ramp
      - at most 1
-     - 0.004496
-     - 0.024313
+     - 0.0065085
+     - 0.0078782
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error against final while READY is high, 1 ms ramp
      - at most 1
-     - 0.010977
-     - 0.051961
+     - 0.008041
+     - 0.0095924
      - %
-     - fast_hot
+     - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error against settled while READY is high, restarts with VREF or the bias held
      - at most 1
-     - 209.44
-     - 238.8
+     - 0.0075508
+     - 0.0080745
      - %
      - fast_hot
-     - missed, extracted blocks, start-up block on its schematic
+     - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 1 us edges, held 2 us
      - at most 1
-     - 0.72615
-     - 2.5888
+     - 0.79061
+     - 2.4163
      - %
      - slow_cold
      - missed, extracted blocks, start-up block on its schematic
    * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 1 us edges, held 100 us
      - at most 1
-     - 0.80267
-     - 2.5889
+     - 0.79076
+     - 2.4099
      - %
      - slow_cold
      - missed, extracted blocks, start-up block on its schematic
    * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 10 us edges, held 2 us
      - at most 1
-     - 0.093182
-     - 0.13703
+     - 0.093607
+     - 0.13667
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error while READY is high, in the hold and from 10 us after the return, dips to 0 to 2.5 V, 10 us edges, held 100 us
      - at most 1
-     - 0.092701
-     - 0.13721
+     - 0.09234
+     - 0.13694
      - %
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - VREF peak above its value before the dip, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
      - at most 5
-     - 3.7992
-     - 5.0469
+     - 3.7603
+     - 5.0267
      - %
      - slow_cold
      - missed, extracted blocks, start-up block on its schematic
    * - VREF error 20 us after the supply is back, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
      - at most 1
-     - 6.8736e-06
-     - 6.8736e-06
+     - 5.7871e-06
+     - 5.7871e-06
      - %
      - typ
      - met, extracted blocks, start-up block on its schematic
    * - Largest VREF error while READY is high from 10 us after the return, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
      - at most 1
-     - 0.00027526
-     - 0.00086438
+     - 0.00029238
+     - 0.0013096
      - %
      - slow_cold
      - met, extracted blocks, start-up block on its schematic
    * - Reset held after the supply passes the rising threshold on the return, V-shaped dips to 50 mV below the falling threshold, 1 us and 10 us edges
      - at least 2
-     - -151.55
-     - -151.55
+     - -152.46
+     - -152.46
      - us
      - typ
      - missed, extracted blocks, start-up block on its schematic
    * - Highest reset level over supply steps of 0.2 and 0.6 V down from 3.6 V, 1 us and 10 us edges
      - at most 0.5
-     - 4.3145e-05
-     - 6.0613e-05
+     - 4.338e-05
+     - 6.0061e-05
      - V
      - fast_hot
      - met, extracted blocks, start-up block on its schematic
    * - Supply rejection at 10 kHz
      - at least 30
-     - 
-     - 
+     - 64.909
+     - 63.325
      - dB
-     - 
-     - not measured (stretch), extracted blocks, start-up block on its schematic
+     - slow_cold
+     - met (stretch), extracted blocks, start-up block on its schematic
    * - Supply rejection at 100 kHz
      - at least 20
-     - 
-     - 
+     - 41.682
+     - 39.798
      - dB
-     - 
-     - not measured (stretch), extracted blocks, start-up block on its schematic
+     - slow_cold
+     - met (stretch), extracted blocks, start-up block on its schematic
    * - Supply rejection at 1 MHz
      - at least 0
-     - 
-     - 
+     - 14.738
+     - 12.215
      - dB
-     - 
-     - not measured (stretch), extracted blocks, start-up block on its schematic
+     - slow_cold
+     - met (stretch), extracted blocks, start-up block on its schematic
    * - Output noise density of VREF at 1 kHz, mid code
      - at most 300
      - 
@@ -635,15 +635,15 @@ The rows that the project adds follow, from the same run.
      - not measured (stretch), extracted blocks, start-up block on its schematic
    * - Line regulation of VREF at mid code from 3.0 to 3.6 V, magnitude
      - at most 100
-     - 25.7
-     - 28.184
+     - 25.704
+     - 28.186
      - ppm/V
      - slow_cold
      - met (stretch), extracted blocks, start-up block on its schematic
    * - Load regulation of VREF at mid code for a 1 uA load, magnitude
      - at most 100
-     - 23.593
-     - 37.617
+     - 23.59
+     - 37.618
      - ppm
      - fast_hot
      - met (stretch), extracted blocks, start-up block on its schematic

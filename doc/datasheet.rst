@@ -22,14 +22,12 @@ script; the blocks are not yet assembled into the placed macro. A
 real-number SystemVerilog model serves the chip's own simulations.
 
 The figures of this datasheet come from the signoff run that `.ci/run`
-made on a clean clone of commit a1a0ecb (section 5 names it again at each
+made on a clean clone of commit d848286 (section 5 names it again at each
 table), unless a table names another run. Each figure simulates the drawn
 blocks extracted from their layouts (capacitance only), with estimated wire
 loads between blocks; in the whole circuit's rows the start-up block is
 simulated from its schematic (section 12). Model and block-run figures are
-marked as such. That run missed one row, ramp_1us_settle, which a later
-commit's shorter reset stretch meets in a scratch run (design failures,
-note 33).
+marked as such.
 
 2 Design
 --------
@@ -125,8 +123,8 @@ op-amp's headroom limiter, a fast-drop sensor and an M6 sense have stayed
 idle for a settling delay of 1.8 MOhm of rppd into 8 pF (6 to 9 us over
 the corners), and falls at once when any of them acts. The M6 sense
 compares the op-amp's output-stage gate d1 with its mirror diode d2, and
-acts when the loop has turned M6 off, as it does while VREF is held or
-pulled down from above its final value. READY says that the loop
+acts once M6 carries less than about a third of its current, as it does
+while VREF is held or pulled down from above its final value. READY says that the loop
 regulates. It does not bound the excursion of VREF on fast supply steps
 that stay above the thresholds, which section 5.1 gives against the step's
 slope.
@@ -308,7 +306,7 @@ READY does not bound VREF on fast supply steps that stay above the
 brown-out thresholds. The supply_steps bench steps the supply down from
 3.6 V and back, and the table below gives VREF's largest excursion from its
 value before the step, down and up, at each corner (CI run of commit
-a1a0ecb). No step reset the macro (reset at most 61 uV), and READY stayed
+d848286). No step reset the macro (reset at most 61 uV), and READY stayed
 high throughout.
 
 .. list-table::
@@ -323,26 +321,26 @@ high throughout.
      - fast_hot, 1 us
      - fast_hot, 10 us
    * - 0.2 V (%)
-     - -0.39, +0.38
-     - -0.038, +0.038
-     - -0.44, +0.44
-     - -0.044, +0.045
-     - -0.33, +0.33
-     - -0.033, +0.031
+     - -0.38, +0.38
+     - -0.038, +0.039
+     - -0.44, +0.43
+     - -0.044, +0.044
+     - -0.33, +0.32
+     - -0.033, +0.030
    * - 0.6 V (%)
-     - -1.17, +1.11
-     - -0.115, +0.113
-     - -1.34, +1.30
-     - -0.132, +0.134
-     - -1.01, +0.91
-     - -0.100, +0.090
+     - -1.16, +1.11
+     - -0.112, +0.112
+     - -1.34, +1.29
+     - -0.131, +0.131
+     - -1.00, +0.90
+     - -0.098, +0.088
    * - 0.8 V (%)
-     - -1.56, +1.46
-     - -0.154, +0.148
-     - -1.81, +1.73
-     - -0.177, +0.179
-     - -1.34, +1.15
-     - -0.133, +0.113
+     - -1.55, +1.45
+     - -0.150, +0.148
+     - -1.79, +1.70
+     - -0.174, +0.173
+     - -1.33, +1.14
+     - -0.131, +0.111
 
 The excursion grows with the slope, about 2 % of VREF per V/us of supply at
 every corner, so a chip whose supply may step faster than 0.5 V/us while
@@ -752,13 +750,13 @@ below with the stretch rows that miss their bounds (CI run named in section
    * - Item
      - State
    * - V-shaped dips to 50 mV below the falling threshold
-     - No reset comes, and with 1 us edges VREF peaks 6.2 % above final at
+     - No reset comes, and with 1 us edges VREF peaks 5.03 % above final at
        slow_cold (brownout_vdip_stretch and brownout_vdip_peak; design
        failures, note 28, four attempts).
    * - READY on a dip to 2.0 V at slow_cold
-     - READY falls only when the limiter engages, 0.7 us after the bottom of
-       the dip, while VREF is 2.6 % off (brownout_fast_short_ready and
-       brownout_fast_long_ready; note 32, three attempts).
+     - READY falls only when the limiter engages, about 0.7 us after the
+       bottom of the dip, while VREF is 2.4 % off (brownout_fast_short_ready
+       and brownout_fast_long_ready; note 32, four attempts).
    * - Start-up block extracted in the whole circuit's rows
      - With it extracted, a restart after a dip held 100 us at slow_cold is
        6.4 % low 20 us after the return, a fast 2.0 V dip peaks 5.04 %, and
@@ -766,7 +764,12 @@ below with the stretch rows that miss their bounds (CI run named in section
        self-heating on (note 39), so the whole circuit's rows simulate it
        from its schematic; its own configuration simulates it extracted.
    * - Start-up after the reset's release at slow_cold
-     - 14.2 to 16.0 us against 10 us (startup_after_release; note 27).
+     - 14.3 to 16.0 us against 10 us (startup_after_release; note 27).
+   * - READY when VREF is forced below its final value
+     - With VREF held at 0.9 to 1.04 V READY stays high, and on release
+       VREF overshoots by up to 177 % before READY falls; after VREF is
+       held at VDD READY stays low with a margin of about 0.1 V on its
+       settling node at ff, 3.0 V, 125 C (design review, R1 and R2).
    * - Area
      - The blocks take 0.144 mm2 against the 0.11 mm2 budget; the start-up
        block's device tiers are to be placed more densely.
@@ -776,7 +779,8 @@ below with the stretch rows that miss their bounds (CI run named in section
      - Misses its 10 us aim (note 22).
    * - Macro
      - The blocks are drawn and checked one by one; they are not yet
-       assembled, extracted whole or given their abstract view and symbol.
+       assembled, extracted whole or given their abstract view. The xschem
+       symbol is written (section 3).
 
 The on-chip trim-search sequencer that the tester will drive is not part of
 this macro yet.

@@ -477,9 +477,12 @@ hold times and edges were run with the blocks extracted.
      - One ngspice process a trim sample with DC steps in place of the
        code-change transient, the grid's dips in one run a bench, the 1 ms
        ramps split from the overshoot bench so that its crossings run them
-       alone, and trtol=1 in place of step limits. The CI run of commit
-       a1a0ecb took 37 min and 14,248 CPU-seconds with the new benches,
-       still above the 12,000 s aim; open.
+       alone, and trtol=1 in place of step limits. Later, a step limit
+       of 0.2 us on the grid, the overshoot, start-up and step benches,
+       and 200 us power-ups for the small-signal benches. The CI run of
+       commit d848286 took 33 min and 13,026 CPU-seconds, still above the
+       30 min and 12,000 s aims; open. Two thirds of a run's time goes into
+       evaluating the devices, so fewer time points help less than hoped.
      - The CPU time that .ci/run prints for make test.
    * - U3
      - The circuit faults patched only schematics of drawn blocks, so only
@@ -607,17 +610,92 @@ fast_hot and -40 C (0.24 %) and at slow_cold and 3.6 V on five samples
 (0.21 to 0.25 %), which CI later contradicted on other samples, and the grid's dips to 0 to 1.5 V at slow_cold (READY
 error at most 0.0044 %).
 
-11 Open items
+11 Review of READY's M6 sense
+-----------------------------
+
+READY gained an M6 sense and a slower, corner-stable settling delay after
+CI showed it high while VREF was held at VDD (failure note 36), and the
+start-up block's dump, comparator routing and fast-drop sense changed with
+its extraction (notes 37 to 39). One reviewer who had no part in it read
+the specification, the plan's section 9 and commit cfe1639, and ran cases
+of its own on schematics (one ngspice run at a time, seeds 1 to 8 for
+mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VREF forced to 0.90 to 1.04 V (above the injector's release, below
+       final) and released: READY stays high through the hold with VREF
+       2.4 to 15.5 % low, and on release M6, driven hard on, lifts VREF
+       up to 152 % (typ), 132 % (slow_cold) and 177 % (fast_hot) before
+       READY falls. Charge kicks of 1 pC and 3 pC from VREF do the same on
+       a smaller scale. It predates the change, and the trigger lies
+       outside the specified load.
+     - serious
+     - Open: a second sense on d1 against d2 for M6 driven hard on, and a
+       clamp on d1 in the op-amp.
+     - Not covered by a row yet; the start-up bench holds VREF at 0 V and
+       at VDD only.
+   * - R2
+     - After VREF is held at VDD, the loop keeps M6 partly on for about
+       4 us at fast_hot while VREF falls from 3.2 to 1.9 V, and only the
+       settling delay keeps READY low: the settling node peaks 0.1 V
+       below READY's threshold at ff, 3.0 V and 125 C.
+     - moderate
+     - Open: a reference from nbias in place of d2, so that the trip point
+       does not move with M4's current.
+     - Row ready_error_restart at the locked corners (0.008 % at most, CI
+       run of commit d848286); the ff, 3.0 V, 125 C case is not a row.
+   * - R3
+     - The sense trips 0.09 to 0.11 V above d1's regulated level, when M6
+       carries about a third of its current, not near 0.6 V as the
+       comment said; supply ripple of 0.6 V peak to peak at 1 MHz used
+       70 mV of it at typ, a 1 uA load step 16 mV.
+     - moderate
+     - The comment now gives the trip point and the reference's 57 nA.
+     - The reviewer's ripple and load-step runs; no row.
+   * - R4
+     - The current bench stood d2 in with 4.25 uA, while M4 carries 3.1 to
+       7.1 uA over the corners, so the added current read low.
+     - minor
+     - The bench now uses 7.1 uA: 0.90 uA at fast_hot against 1 uA.
+     - Row bor_supply_added.
+   * - R5
+     - On a slow fall at fast_hot the reset pulls VREF low about 25 ns
+       before READY falls.
+     - minor
+     - None; VREF moves toward ground, the safe side.
+     - Not covered.
+
+The reviewer found these held (all run): the 1 us and 10 us ramps at the
+three corners, where READY rises 5.6 to 8.9 us after the last busy signal
+lets go; VREF forced to 1.08 to 2.8 V and released at the three corners
+(error after release 0.007 % at most); supply steps of 0.2 to 0.8 V with
+1 us and 10 us edges (no reset, READY stayed high); slow dips to 2.3 and
+2.5 V; a 0 to 1 uA load step with 10 ns edges (no trip; VREF within
+0.84 % with READY high); and 0.3 V of supply ripple from 0.1 to 10 MHz.
+The grid, the threshold bench and the extracted start-up block were not
+part of this review.
+
+12 Open items
 -------------
 
 The pending list holds the V-shaped dips just below the falling threshold
 (F1 and B3's last case, failure note 28), READY's delay on a dip that only
-the limiter sees at slow_cold (F2, failure note 32) and the parts of the
-macro's assembly, so signoff/vref.toml ends in SIGNOFF OPEN and the
+the limiter sees at slow_cold (F2, failure note 32), the start-up after the
+release at slow_cold (note 27), the start-up block's extraction in the
+whole circuit (note 39) and the parts of the macro's assembly, so signoff/vref.toml ends in SIGNOFF OPEN and the
 assembled macro's configuration stands open until the macro is built. Every
 block's configuration ends in SIGNOFF PASS (CI run named in the README). The
 stretch rows of noise from 0.1 to 10 Hz miss their bounds (failure note
 19); they gate nothing. The whole circuit's DC solution is fragile in
 ngspice, so the small-signal benches hold their operating points from a
 power-up (failure note 11), and the start-up block's labelled nets carry
-nodesets too.
+nodesets too. R1 and R2 of section 11 are open and not yet held by rows.

@@ -1,10 +1,10 @@
 .. ============================================================================
 .. model_terms.rst  Share of each model term, generated
 .. ============================================================================
-.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit a1a0ecb; do not edit.
+.. Written by scripts/model_terms.py from the model bench's typ run of the signoff run of commit d848286; do not edit.
 
 The model's error against the transistors at mid code is listed below with
-each term removed in turn (the model bench's typ run of the signoff run of commit a1a0ecb, 3.3 V).
+each term removed in turn (the model bench's typ run of the signoff run of commit d848286, 3.3 V).
 
 .. list-table:: Model error with one term removed (mV)
    :header-rows: 1

@@ -314,8 +314,9 @@ xbusyh  settle  hold    vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76
 * M6 sense: while VREF is held above its final value, or pulled down from
 * far above it, the loop turns M6 off and d1 rises 0.6 to 1.5 V above d2,
 * against 0.15 to 0.35 V in regulation. The sense is 32 times the reference's
-* W/L, both from VDD, so its drain falls once d1 is about 0.6 V above d2. The
-* reference, a copy of the mirror's diode, takes about 33 nA at fast_hot.
+* W/L, both from VDD, so its drain falls once d1 is 0.09 to 0.11 V above its
+* regulated level, where M6 carries about a third of its 4 to 5 uA. The
+* reference, a copy of the mirror's diode, takes up to 57 nA at fast_hot.
 xref    refn    d2      vdd   vdd sg13_hv_pmos w=1u l=32u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrefn   refn    refn    vss   vss sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xsa     m6on    d1      vdd   vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

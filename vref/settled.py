@@ -27,9 +27,8 @@ import numpy as np
 from vref import spicerun
 
 # Power-up: the supply ramps in 10 us, and the last 10 us of 200 us are kept.
-# READY's settling node charges through about 4 MOhm into 4 pF at slow_cold
-# from the start-up's end, near 30 us, and after 150 us it still drew 1.3 nA
-# through its pin.
+# READY's settling node charges only from the start-up's end, near 30 us at
+# slow_cold, and after 150 us it still drew 1.3 nA through its pin.
 RAMP      = 10e-6
 STOP      = 200e-6
 KEPT_FROM = 190e-6

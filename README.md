@@ -79,7 +79,7 @@ The datasheet (`doc/datasheet.rst`) gives every row of the specification and
 of the project with its limit, typical and worst value, the pins, the
 operating conditions, the fit, the trim, the area and the model. The
 figures below are from the `signoff run` on each configuration that
-`.ci/run` made on a clean clone of commit a1a0ecb with an empty HOME, at the
+`.ci/run` made on a clean clone of commit d848286 with an empty HOME, at the
 three locked corners (typ: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, wcs
 passives and npn; fast_hot: ff, 3.6 V, 125 C, bcs), with 40 fixed-seed
 mismatch samples per corner where a row names samples. The whole circuit's
@@ -102,12 +102,12 @@ The rows of the specification are summarised below.
 | VREF at 27 C after trim against the typical VR0 | at least -0.3, at most 0.3 | 0.0742 | % | fast_hot sample 30 | met on the schematic | extracted blocks, start-up block on its schematic |
 | VREF at 27 C before trim, sigma over mean (3 sigma within 1.5 %) | at most 0.005 | 0.0029776 |  | fast_hot, sigma/mean of 40 samples | met on the schematic | extracted blocks, start-up block on its schematic |
 | Temperature coefficient after trim at typical, stretch | at most 15 | 11.14 | ppm/C | typ sample 30 | met on the schematic (stretch) | extracted blocks, start-up block on its schematic |
-| PSRR at 1 kHz | at least 45 |  | dB |  | not measured | extracted blocks, start-up block on its schematic |
-| Supply current | at most 80 | 57.498 | uA | typ | met on the schematic | extracted blocks, start-up block on its schematic |
-| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.053788 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
-| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 1.3216e-05 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
-| Loop phase margin with a 10 pF load | at least 50 |  | deg |  | not measured | extracted blocks, start-up block on its schematic |
-| Phase margin of the curvature branch's current loop | at least 50 |  | deg |  | not measured | extracted blocks, start-up block on its schematic |
+| PSRR at 1 kHz | at least 45 | 79.337 | dB | fast_hot | met on the schematic | extracted blocks, start-up block on its schematic |
+| Supply current | at most 80 | 57.577 | uA | typ | met on the schematic | extracted blocks, start-up block on its schematic |
+| VREF error 20 us after a 10 us supply ramp from 0 V | at most 1 | 0.04676 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
+| Worst final VREF error over the start-up cases, no second operating point | at most 1 | 1.2981e-05 | % | slow_cold | met on the schematic | extracted blocks, start-up block on its schematic |
+| Loop phase margin with a 10 pF load | at least 50 | 61.372 | deg | fast_hot | met on the schematic | extracted blocks, start-up block on its schematic |
+| Phase margin of the curvature branch's current loop | at least 50 | 82.131 | deg | fast_hot | met on the schematic | extracted blocks, start-up block on its schematic |
 | Model against transistors, VREF at mid code from -40 to 125 C | at most 1 | 0.3121 | mV | fast_hot | met on the schematic | model against the transistors |
 | Effective temperature exponent of the saturation current, m' | no limit | 4.1894 |  | typ | measured (stretch) | block run |
 | Temperature exponent of the collector current, n | no limit | 0.99713 |  | typ | measured (stretch) | block run |
@@ -118,30 +118,33 @@ The rows of the specification are summarised below.
 | VREF at mid code against VR0, trim ladder extracted, every corner (signoff/vref_trim.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted trim ladder |
 | VREF at mid code against VR0, curvature branch extracted, every corner (signoff/vref_curv.toml) | at least -1.5, at most 1.5 | 0.57481 | % | slow_cold | met | extracted curvature branch |
 | VREF at mid code against VR0, bias block extracted, every corner (signoff/vref_bias.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted bias block |
-| VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57434 | % | slow_cold | met | extracted start-up block |
+| VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57436 | % | slow_cold | met | extracted start-up circuit |
 
 The brown-out reset closes the short-dip overshoot: every dip of the grid
 (0 to 2.5 V, held 2 us and 100 us, 1 us and 10 us edges) stays at most
-3.64 % above its value before the dip at every corner, and within 1 % 20 us
-after the return. The thresholds, hysteresis, stretch and added current of
-the monitor, READY's delay and edge, and VREF's error while READY is high on
-ramps, are met at every corner and sample. Open, with their attempts in the
-design failures: V-shaped dips just below the falling threshold leave no
-reset and peak 5.05 % at slow_cold (note 28); READY stays high 0.7 us into a
-dip to 2.0 V at slow_cold with VREF 2.59 % off (note 32); READY stays high
-after VREF is held at VDD and released (ready_error_restart); and the
-start-up after the reset's release takes 14.2 to 16.0 us at slow_cold
-against 10 us (note 27). That run also missed ramp_1us_settle (1.24 % at
-slow_cold, note 33), which the later commit's shorter stretch meets in a
-scratch run (0.14 %).
+3.69 % above its value before the dip at every corner, and within 0.04 %
+20 us after the return. The monitor's thresholds are 2.07 to 2.63 V rising
+and 1.88 to 2.47 V falling over 120 samples, its hysteresis 147 to 198 mV,
+its stretch 2.27 to 3.49 us, and it adds 0.85 uA at most (0.90 uA with
+the current bench's later, larger stand-in for the op-amp's mirror, in a
+scratch run; design review R4). READY rises 8.0
+to 23.7 us after a 10 us ramp, its edge takes 60 ns at most into 50 fF,
+and VREF's error while READY is high stays under 0.01 % on the 1 us, 10 us
+and 1 ms ramps and on the restarts, the one after VREF is held at VDD
+included (failure note 36). Open, with their attempts in the design
+failures: V-shaped dips just below the falling threshold leave no reset
+and peak 5.03 % at slow_cold (note 28); READY stays high about 0.7 us into
+a dip to 2.0 V at slow_cold with VREF 2.42 % off (note 32); the start-up
+after the reset's release takes 14.3 to 16.0 us at slow_cold against 10 us
+(note 27); and the whole circuit's rows still simulate the start-up block
+from its schematic (note 39).
 
-The last line of the run on signoff/vref.toml was SIGNOFF FAIL on that one
-row; all else that fails is on the pending list. The runs on the
-configurations of the core, the op-amp, the trim ladder, the curvature
-branch, the bias block and the start-up block end in SIGNOFF PASS (DRC,
-LVS, extraction, their row at the three corners and their faults). The
-macro's configuration, signoff/vref_top.toml, stands open until the macro is
-assembled. Only a last line of SIGNOFF PASS is signed off. The planted
+The last line of the run on signoff/vref.toml was SIGNOFF OPEN: all that
+fails there is on the pending list. The runs on the configurations of the
+core, the op-amp, the trim ladder, the curvature branch, the bias block and
+the start-up block end in SIGNOFF PASS (DRC, LVS, extraction, their row at
+the three corners and their faults). The macro's configuration,
+signoff/vref_top.toml, stands open until the macro is assembled. Only a last line of SIGNOFF PASS is signed off. The planted
 faults are caught: the input pair's gates swapped and an emitter strip
 shorted (LVS of the core), the load mirror's diode on the wrong side, drawn
 and in the schematic alike (opamp_vref_mid_code, signoff/vref_opamp.toml)
@@ -194,7 +197,7 @@ the project measures two of the kit's rules itself on every drawn block
 ("SG13G2 Layout Rules", Rev. 0.4, sections 7.2.2, 5.16, 5.17 and 5.25), with
 `vref/kit_rules.py`: LU.b (every N+ area outside a well within 20 um of a
 substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2
-lines. It reports no violation on any block (CI run of commit a1a0ecb). Its tests build
+lines. It reports no violation on any block (CI run of commit d848286). Its tests build
 small layouts with a known answer.
 
 ## 4 Model
@@ -233,13 +236,15 @@ The make targets are listed below.
 
 `.ci/run` installs Icarus Verilog, xschem and GNU time when they are missing and the
 Python packages, and calls `make test` under `/usr/bin/time`. On a clean
-clone of commit a1a0ecb with an empty HOME, `make test` took 37 min of wall
-time on 8 cores and 14,174 s of user and 74 s of system CPU time, against
-the 12,000 s that a machine with fewer cores allows; the specification
-check of signoff/vref.toml took 2,054 s of it. That run failed on one row
-(ramp_1us_settle, VREF 1.24 % off 20 us after a 1 us ramp at slow_cold,
-design failures note 33), which the later commit's shorter reset stretch
-meets in a scratch run; no full CI run was made on the later commit.
+clone of commit d848286 with an empty HOME, `.ci/run` passed: `make test`
+took 1,983 s (33 min) of wall time on 8 cores and 12,960 s of user and 66 s
+of system CPU time. Both are over their aims of 30 min and 12,000 s, which
+a machine with fewer cores needs. The specification check of
+signoff/vref.toml took 1,848 s of it. Its 120 trim samples and 120 runs of
+the 10 us ramp take 45 % of the benches' run time (run folders of that
+run), and in a run of the 10 us ramp two thirds of ngspice's time goes into
+evaluating the devices, among them 369 npn13G2
+instances (design review, U2).
 
 ## 6 Files
 
