@@ -40,7 +40,7 @@ vreplica replica 0 1
 xrep1  replica rep1  0 rhigh w=0.5u l=1400u
 xrep2  rep1    0     0 rhigh w=0.5u l=1400u
 
-.save v(vddheld) v(xheld.enable) v(xheld.m6on) v(d1held) v(d2held) i(vheldb) i(vreplica) v(readyheld)
+.save v(vddheld) v(xheld.enable) i(vheldb) i(vreplica) v(readyheld)
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -57,7 +57,5 @@ let bor_added_ua = block_ua - pullup_ua
 echo "block_ua = $&block_ua"
 echo "bor_added_ua = $&bor_added_ua"
 echo "held_ready_v = $&held_ready_v"
-let held_m6on_v = v(xheld.m6on)
-echo "held_m6on_v = $&held_m6on_v"
 .endc
 .end

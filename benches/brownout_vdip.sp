@@ -32,6 +32,7 @@ rlonev  lonevref 0 270k
 * idle first-stage diodes on d1 and d2, as on the threshold bench
 xloned1 lonedl lonedl lone lone sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
 xloned2 loned2 loned2 lone lone sg13_hv_pmos w=32u l=8u ng=1 as=12.16p ad=12.16p ps=64.76u pd=64.76u
+clonedl lonedl 0 4p
 clonerd loneready 0 50f
 
 * -----------------------------------------------------------------------------
