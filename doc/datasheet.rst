@@ -759,10 +759,12 @@ below with the stretch rows that miss their bounds (CI run named in section
        and brownout_fast_long_ready; note 32, four attempts).
    * - Start-up block extracted in the whole circuit's rows
      - With it extracted, a restart after a dip held 100 us at slow_cold is
-       6.4 % low 20 us after the return, a fast 2.0 V dip peaks 5.04 %, and
-       one trim sample finds no operating point in its Nx=1 npns with
-       self-heating on (note 39), so the whole circuit's rows simulate it
-       from its schematic; its own configuration simulates it extracted.
+       6.4 % low 20 us after the return and a fast 2.0 V dip peaks 5.04 %
+       (note 39), so the whole circuit's rows simulate it from its
+       schematic; its own configuration simulates it extracted.
+   * - Trim bench on other seeds
+     - With seed 7, 1 of 40 samples at fast_hot finds no operating point
+       (note 40); CI's seeds run every sample.
    * - Start-up after the reset's release at slow_cold
      - 14.3 to 16.0 us against 10 us (startup_after_release; note 27).
    * - READY when VREF is forced below its final value

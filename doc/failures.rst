@@ -808,10 +808,26 @@ at the two ends of the corners:
   That dip lies near the drawn block's falling threshold there.
 - One of 40 trim samples at fast_hot (sample 19) found no operating point:
   gmin stepping, source stepping and the transient fallback stopped, with a
-  core npn13G2 named in the message. The extracted monitor npns are Nx=1
-  with self-heating on, which note 23 found to give NaN at zero bias.
+  core npn13G2 (x206) named in the message. A later run with another seed
+  (note 40) stopped the same way with the block on its schematic, so this
+  one is not the extraction's.
 
 The whole circuit's rows therefore simulate the start-up block from its
-schematic again, and the item stays on the pending list. The fixes are to
-draw the monitor's npns at Nx=2 or more and to shorten the start-up after
-the release at slow_cold.
+schematic again, and the item stays on the pending list. The fix is to
+shorten the start-up after the release at slow_cold; drawing the monitor's
+npns at Nx=2 or more, which the kit's model handles at zero bias (note 23),
+is the other open step.
+
+40 Trim bench without an operating point on another seed
+--------------------------------------------------------
+
+The trim bench at fast_hot with seed 7 in place of CI's (signoff sim
+--seed 7, start-up block on its schematic, commit 2f7e666) stopped on 1 of
+40 samples (sample 70028): gmin stepping, source stepping and the
+transient fallback of an operating point all failed, with the core's
+npn13G2 x206 named in the message, as on CI's sample 19 with the start-up
+block extracted (note 39). CI's own seeds run all 120 samples. The
+threshold bench (120 samples) and the 10 us ramp at slow_cold (40 samples)
+ran every sample of seed 7, with figures inside those of CI's seeds. The
+operating point at fast_hot is the fragile one of note 11; no fix has been
+tried yet, and the trim rows at fast_hot stand met on CI's seeds only.

@@ -86,8 +86,8 @@ mismatch samples per corner where a row names samples. The whole circuit's
 rows (signoff/vref.toml) simulate every drawn block extracted from its
 layout (capacitance only), with estimated wire loads between blocks, except
 the start-up block, which stays on its schematic there: with it extracted,
-a restart at slow_cold came too late and one trim sample found no
-operating point (design failures, note 39, and the pending list). The
+a restart at slow_cold came too late and a fast dip overshot (design
+failures, note 39, and the pending list). The
 sign-off therefore writes "on the schematic" for those figures. Each
 block's own configuration simulates the whole circuit with that block
 extracted.
@@ -137,7 +137,10 @@ and peak 5.03 % at slow_cold (note 28); READY stays high about 0.7 us into
 a dip to 2.0 V at slow_cold with VREF 2.42 % off (note 32); the start-up
 after the reset's release takes 14.3 to 16.0 us at slow_cold against 10 us
 (note 27); and the whole circuit's rows still simulate the start-up block
-from its schematic (note 39).
+from its schematic (note 39). With seed 7 in place of CI's, 1 of 40 trim
+samples at fast_hot finds no operating point (note 40); the threshold
+bench and the 10 us ramp at slow_cold met every row on that seed as on
+CI's.
 
 The last line of the run on signoff/vref.toml was SIGNOFF OPEN: all that
 fails there is on the pending list. The runs on the configurations of the
