@@ -425,8 +425,8 @@ results at each corner are listed below (signoff run of commit 1b23461).
 
 The fit with VG(0) free is the design and trim target. The card's SiGe base
 lowers the gap (EA = 1.056 eV, XIS = 2.30), which puts VR0 near 1.064 V
-rather than the textbook 1.2 V. The linear error is the largest gap between
-the linear VG(T) with VG(0) = 1.20595 V and the curved one. Note that Q1
+rather than the textbook 1.2 V. The linear error is the largest residue of
+the fit of equation (8) with VG(0) held at 1.20595 V. Note that Q1
 runs below the card's stated VBE range of 0.65 to 0.96 V at the hot end
 (VBE falls to about 0.47 V at 125 C), so these figures extrapolate the card.
 
@@ -761,7 +761,10 @@ below with the stretch rows that miss their bounds (CI run named in section
      - With it extracted, a restart after a dip held 100 us at slow_cold is
        6.4 % low 20 us after the return and a fast 2.0 V dip peaks 5.04 %
        (note 39), so the whole circuit's rows simulate it from its
-       schematic; its own configuration simulates it extracted.
+       schematic; its own configuration simulates it extracted. With the
+       drawn block, READY's rising edge couples into the op-amp's d1 and
+       disturbs VREF for about a microsecond, by more than the schematic
+       figures of the READY error rows.
    * - Trim bench on other seeds
      - With seed 7, 1 of 40 samples at fast_hot finds no operating point
        (note 40); CI's seeds run every sample.

@@ -129,9 +129,9 @@ its stretch 2.27 to 3.49 us, and it adds 0.85 uA at most (0.90 uA with
 the current bench's later, larger stand-in for the op-amp's mirror, in a
 scratch run; design review R4). READY rises 8.0
 to 23.7 us after a 10 us ramp, its edge takes 60 ns at most into 50 fF,
-and VREF's error while READY is high stays under 0.01 % on the 1 us, 10 us
-and 1 ms ramps and on the restarts, the one after VREF is held at VDD
-included (failure note 36). Open, with their attempts in the design
+and, with the start-up block on its schematic, VREF's error while READY
+is high stays under 0.01 % on the 1 us, 10 us and 1 ms ramps and on the
+restarts, the one after VREF is held at VDD included (failure note 36). Open, with their attempts in the design
 failures: V-shaped dips just below the falling threshold leave no reset
 and peak 5.03 % at slow_cold (note 28); READY stays high about 0.7 us into
 a dip to 2.0 V at slow_cold with VREF 2.42 % off (note 32); the start-up
