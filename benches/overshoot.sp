@@ -45,12 +45,15 @@ cready ready 0 50f
 + v(xdut.xloop.xcore.q2c) v(xdut.xloop.xcore.e2)
 + v(xdut.xloop.xcore.q3col) v(xdut.xloop.xcore.e3)
 + v(xdut.xloop.xcurv.qc) v(xdut.xloop.xcurv.ec)
++ v(xdut.xloop.xstart.q1c) v(xdut.xloop.xstart.et)
++ v(xdut.xloop.xstart.q2c) v(xdut.xloop.xstart.e2)
 
 * -----------------------------------------------------------------------------
 * Cases and figures
 * -----------------------------------------------------------------------------
 * Each case is judged against its own final value, the mean over its last
-* 10 us. The highest VCE of Q1, Q2, Q3 and the Qc group is kept over all cases.
+* 10 us. The highest VCE of every npn13G2, the core's Q1, Q2 and Q3, the Qc group
+* and the supply monitor's Q1 and Q2, is kept over all cases.
 * The step limit is 0.2 us, one print step. Against 0.1 us it moved no peak
 * by more than 0.02 % of VREF and no VCE by more than 1 mV, and took a
 * quarter less CPU time (scratch runs at the three corners, against the CI
@@ -67,11 +70,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce10_q1 max vce_q1
 meas tran vce10_q2 max vce_q2
 meas tran vce10_q3 max vce_q3
 meas tran vce10_qc max vce_qc
-set vces = ( $vces $&vce10_q1 $&vce10_q2 $&vce10_q3 $&vce10_qc )
+meas tran vce10_m1 max vce_m1
+meas tran vce10_m2 max vce_m2
+set vces = ( $vces $&vce10_q1 $&vce10_q2 $&vce10_q3 $&vce10_qc $&vce10_m1 $&vce10_m2 )
 
 * 100 us ramp
 alterparam ramp = 100u
@@ -84,11 +91,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce100_q1 max vce_q1
 meas tran vce100_q2 max vce_q2
 meas tran vce100_q3 max vce_q3
 meas tran vce100_qc max vce_qc
-set vces = ( $vces $&vce100_q1 $&vce100_q2 $&vce100_q3 $&vce100_qc )
+meas tran vce100_m1 max vce_m1
+meas tran vce100_m2 max vce_m2
+set vces = ( $vces $&vce100_q1 $&vce100_q2 $&vce100_q3 $&vce100_qc $&vce100_m1 $&vce100_m2 )
 
 * Dips to 1.5 V and to 2.0 V from 100 us with 1 us edges, each after a 10 us ramp
 alterparam ramp = 10u
@@ -104,11 +115,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce_dip15_q1 max vce_q1
 meas tran vce_dip15_q2 max vce_q2
 meas tran vce_dip15_q3 max vce_q3
 meas tran vce_dip15_qc max vce_qc
-set vces = ( $vces $&vce_dip15_q1 $&vce_dip15_q2 $&vce_dip15_q3 $&vce_dip15_qc )
+meas tran vce_dip15_m1 max vce_m1
+meas tran vce_dip15_m2 max vce_m2
+set vces = ( $vces $&vce_dip15_q1 $&vce_dip15_q2 $&vce_dip15_q3 $&vce_dip15_qc $&vce_dip15_m1 $&vce_dip15_m2 )
 
 alterparam vlow = 2.0
 reset
@@ -121,11 +136,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce_dip20_q1 max vce_q1
 meas tran vce_dip20_q2 max vce_q2
 meas tran vce_dip20_q3 max vce_q3
 meas tran vce_dip20_qc max vce_qc
-set vces = ( $vces $&vce_dip20_q1 $&vce_dip20_q2 $&vce_dip20_q3 $&vce_dip20_qc )
+meas tran vce_dip20_m1 max vce_m1
+meas tran vce_dip20_m2 max vce_m2
+set vces = ( $vces $&vce_dip20_q1 $&vce_dip20_q2 $&vce_dip20_q3 $&vce_dip20_qc $&vce_dip20_m1 $&vce_dip20_m2 )
 
 * The same dips with edges at the slope of the 10 us ramp
 alterparam vlow = 1.5
@@ -140,11 +159,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce_slope15_q1 max vce_q1
 meas tran vce_slope15_q2 max vce_q2
 meas tran vce_slope15_q3 max vce_q3
 meas tran vce_slope15_qc max vce_qc
-set vces = ( $vces $&vce_slope15_q1 $&vce_slope15_q2 $&vce_slope15_q3 $&vce_slope15_qc )
+meas tran vce_slope15_m1 max vce_m1
+meas tran vce_slope15_m2 max vce_m2
+set vces = ( $vces $&vce_slope15_q1 $&vce_slope15_q2 $&vce_slope15_q3 $&vce_slope15_qc $&vce_slope15_m1 $&vce_slope15_m2 )
 
 alterparam vlow = 2.0
 reset
@@ -156,11 +179,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce_slope20_q1 max vce_q1
 meas tran vce_slope20_q2 max vce_q2
 meas tran vce_slope20_q3 max vce_q3
 meas tran vce_slope20_qc max vce_qc
-set vces = ( $vces $&vce_slope20_q1 $&vce_slope20_q2 $&vce_slope20_q3 $&vce_slope20_qc )
+meas tran vce_slope20_m1 max vce_m1
+meas tran vce_slope20_m2 max vce_m2
+set vces = ( $vces $&vce_slope20_q1 $&vce_slope20_q2 $&vce_slope20_q3 $&vce_slope20_qc $&vce_slope20_m1 $&vce_slope20_m2 )
 
 * Worst of the cases
 compose dips values $slope15 $&slope20_peak_pct

@@ -37,6 +37,8 @@ iload vref 0 pwl(0 0 10u {load})
 + v(xdut.xloop.xcore.q2c) v(xdut.xloop.xcore.e2)
 + v(xdut.xloop.xcore.q3col) v(xdut.xloop.xcore.e3)
 + v(xdut.xloop.xcurv.qc) v(xdut.xloop.xcurv.ec)
++ v(xdut.xloop.xstart.q1c) v(xdut.xloop.xstart.et)
++ v(xdut.xloop.xstart.q2c) v(xdut.xloop.xstart.e2)
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -44,7 +46,8 @@ iload vref 0 pwl(0 0 10u {load})
 * The deck that includes this file sets the vector load first. VREF is
 * judged against its mean over the last 10 us: its peak above it, the lowest
 * supply from which it stays within 1 %, and its error while READY is high.
-* The highest VCE of Q1, Q2, Q3 and the Qc group over the ramp is kept.
+* The highest VCE of every npn13G2 over the ramp is kept: the core's Q1, Q2 and
+* Q3, the Qc group and the supply monitor's Q1 and Q2.
 .control
 alterparam load = $&load
 reset
@@ -63,11 +66,15 @@ let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
 let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
 let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
 let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 meas tran vce_q3_max max vce_q3
 meas tran vce_qc_max max vce_qc
-compose vce_all values $&vce_q1_max $&vce_q2_max $&vce_q3_max $&vce_qc_max
+meas tran vce_m1_max max vce_m1
+meas tran vce_m2_max max vce_m2
+compose vce_all values $&vce_q1_max $&vce_q2_max $&vce_q3_max $&vce_qc_max $&vce_m1_max $&vce_m2_max
 let vce_max = vecmax(vce_all)
 echo "vce_max_v = $&vce_max"
 .endc

@@ -28,6 +28,12 @@ cload vref 0 10p
 cready ready 0 50f
 
 .save v(vref) v(vdd) v(ready)
++ v(xdut.xloop.xcore.q1c) v(xdut.xloop.e)
++ v(xdut.xloop.xcore.q2c) v(xdut.xloop.xcore.e2)
++ v(xdut.xloop.xcore.q3col) v(xdut.xloop.xcore.e3)
++ v(xdut.xloop.xcurv.qc) v(xdut.xloop.xcurv.ec)
++ v(xdut.xloop.xstart.q1c) v(xdut.xloop.xstart.et)
++ v(xdut.xloop.xstart.q2c) v(xdut.xloop.xstart.e2)
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -48,5 +54,16 @@ meas tran supply_final find v(vdd) at=60u
 let ready_half = 0.5 * supply_final
 let ready_error = error * (v(ready) gt ready_half)
 meas tran ready_error_pct max ready_error
+* Highest VCE of every npn13G2 over the whole run: the core's Q1, Q2 and Q3,
+* the Qc group and the supply monitor's Q1 and Q2
+let vce_q1 = v(xdut.xloop.xcore.q1c) - v(xdut.xloop.e)
+let vce_q2 = v(xdut.xloop.xcore.q2c) - v(xdut.xloop.xcore.e2)
+let vce_q3 = v(xdut.xloop.xcore.q3col) - v(xdut.xloop.xcore.e3)
+let vce_qc = v(xdut.xloop.xcurv.qc) - v(xdut.xloop.xcurv.ec)
+let vce_m1 = v(xdut.xloop.xstart.q1c) - v(xdut.xloop.xstart.et)
+let vce_m2 = v(xdut.xloop.xstart.q2c) - v(xdut.xloop.xstart.e2)
+compose vce_all values vecmax(vce_q1) vecmax(vce_q2) vecmax(vce_q3) vecmax(vce_qc) vecmax(vce_m1) vecmax(vce_m2)
+let vce_max = vecmax(vce_all)
+echo "vce_max_v = $&vce_max"
 .endc
 .end

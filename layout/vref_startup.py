@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import kit  # noqa: E402
-from kit import db, draw_group, METAL1, METAL2, METAL5, NWELL, THICK_OXIDE  # noqa: E402
+from kit import db, draw_group, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICK_OXIDE  # noqa: E402
 
 OUTPUT = Path("build/gds/vref_startup.gds")
 
@@ -21,13 +21,13 @@ TOP_METAL1 = (126, 0)
 # alternate ends. A node is tapped below its joint or free end, and a drop
 # from a top end passes down over its own chain. The PCells draw EXTBlock
 # and nSD themselves, and LVS reads this GDS, so neither layer is added.
-#   name      material  l (um)  segments and nodes                       phase
+#   name      material  l (um)  segments and nodes                                   phase
 CHAINS = [
-    ("stretch", "rppd",  120.0, 19, {0: "ok", 16: "tm", 19: "tm"},               0),
-    ("pull_up", "rhigh", 100.0, 28, {0: "vdd", 28: "enable"},                    1),
-    ("emitter", "rhigh", 120.0, 21, {0: "e2", 3: "et", 21: "vss"},               0),
-    ("divider", "rhigh", 120.0, 64, {0: "vdd", 27: "b", 61: "bh", 64: "vss"},    0),
-    ("ready",   "rppd",  120.0, 29, {0: "vdd", 29: "settle"},                    0),
+    ("stretch", "rppd",  120.0, 19, {0: "ok", 16: "tm", 19: "tm"},                           0),
+    ("pull_up", "rhigh", 100.0, 28, {0: "vdd", 28: "enable"},                                1),
+    ("emitter", "rhigh", 120.0, 21, {0: "e2", 3: "et", 21: "vss"},                           0),
+    ("divider", "rhigh", 120.0, 64, {0: "vdd", 10: "rdt10", 27: "b", 61: "bh", 64: "vss"},   0),
+    ("ready",   "rppd",  120.0, 29, {0: "vdd", 29: "settle"},                                0),
 ]
 SEGMENT_W     = 0.5
 SEGMENT_PITCH = 0.68
@@ -78,11 +78,26 @@ COLLECTOR_Y   = (1.02, 1.25)
 BASE_Y        = (-1.26, -1.02)
 EMITTER_HALF  = 0.3
 ARRAY_GAP     = 4.5         # resistor field or MIM tabs to the array
+TIE_Y         = 1.0         # substrate tie row under the array
 TIE_GAP       = 1.5         # tie row Activ to the npn pSD edge
 
 # Track offsets from the centre of the gap left and right of Q1
-LEFT_TRACKS  = {"c2": -1.65, "e2": -0.55, "c1": 0.55, "et": 1.65}
-RIGHT_TRACKS = {"b": -1.1, "c2": 0.0, "e2": 1.1}
+LEFT_TRACKS  = {"q2c": -1.65, "e2": -0.55, "q1c": 0.55, "et": 1.65}
+RIGHT_TRACKS = {"b": -1.1, "q2c": 0.0, "e2": 1.1}
+
+# -----------------------------------------------------------------------------
+# Collector cascodes
+# -----------------------------------------------------------------------------
+# The pair stands right of the array, turned over so that its drains face the
+# channel, on a tie row that continues the array's. The collectors reach its
+# sources on Metal4 runs, and rdt10 comes on Metal4 along the top edge of the
+# resistor field, clear of the MIM columns. None of the three takes a trunk:
+# in tier 1 the pair made the block 5 um wider and the channel a track deeper.
+CASCODES = [("xcas1", 4.0, 2.0, 1, "c1", "rdt10", "q1c"),
+            ("xcas2", 4.0, 2.0, 1, "c2", "rdt10", "q2c")]
+ABOVE       = ["q1c", "q2c", "rdt10"]
+CASCODE_GAP = 2.0           # npn pSD edge to the tie row and thick oxide
+CASCODE_Y   = 16.0          # Activ top edge; the gate tap clears the q1c run
 
 # -----------------------------------------------------------------------------
 # MOS tiers
@@ -215,7 +230,7 @@ TRUNKS = ["e2", "et", "b",
           "injb", "notrdy", "ready", "hold", "d1", "drop", "fall1", "rdrop"]
 PORTS  = ["vdd", "vss", "vref", "d1", "d2", "hold", "ready"]
 PROBES = ["reset", "enable", "ok", "tm", "settle", "inj", "cmp", "b", "low", "drop",
-          "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "n2", "et", "e2", "notrdy"]
+          "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "q1c", "q2c", "n2", "et", "e2", "notrdy"]
 
 # Nets run in Metal3 along the gap between tiers 1 and 2, out of the
 # channel: tier 1 drops to the run and the deeper tiers rise to it. cmp
@@ -240,6 +255,7 @@ class Startup(kit.RoutedBlock):
     def __init__(self):
         super().__init__("vref_startup")
         self.taps = {}          # (net, x, metal) -> every y tapped there
+        self.above = {}         # net of ABOVE -> every (x, y) tapped in Metal3
         self.pads = {metal: [] for metal in STACK[2:5]}
         self.drop_metal = "Metal3"
         self.rail = None        # (net, y) of source bars strapped to their ties
@@ -253,11 +269,14 @@ class Startup(kit.RoutedBlock):
                 self.pads[metal].append((net, db.DBox(x - 0.35, y - 0.31, x + 0.35, y + 0.31)))
 
     def tap(self, net, x, y, bottom="Metal1"):
-        """A via at (x, y) whose drop later runs to the net's trunk."""
+        """A via at (x, y) whose drop later runs to the net's trunk, or for ABOVE to its run."""
         if net in LOCAL or self.rail and (net, round(y, 3)) == self.rail:
             return
         if bottom != self.drop_metal:
             self.via_net(x, y, bottom, self.drop_metal, net)
+        if net in ABOVE:
+            self.above.setdefault(net, []).append((x, y))
+            return
         self.taps.setdefault((net, round(x, 3), self.drop_metal), []).append(y)
 
     def clashes(self):
@@ -351,9 +370,8 @@ def draw_caps(block):
 def draw_array(block, x0):
     """The 18 units over a substrate tie row from x0; returns the right edge."""
     npn = block.pcell("npn13G2", Nx=1)
-    tie_y = 1.0
     centre_x = [x0 - NPN_BOX[0] + NPN_PITCH_X * column for column in range(ARRAY_COLUMNS)]
-    centre_y = [tie_y + 0.78 + TIE_GAP - NPN_BOX[1] + NPN_PITCH_Y * row for row in range(ARRAY_ROWS)]
+    centre_y = [TIE_Y + 0.78 + TIE_GAP - NPN_BOX[1] + NPN_PITCH_Y * row for row in range(ARRAY_ROWS)]
     left_gap = centre_x[Q1_COLUMNS[0] - 1] + NPN_PITCH_X / 2
     right_gap = centre_x[Q1_COLUMNS[1]] + NPN_PITCH_X / 2
     left_end, right_end = centre_x[0] + NPN_BAR_SPAN[0], centre_x[-1] + NPN_BAR_SPAN[1]
@@ -373,31 +391,70 @@ def draw_array(block, x0):
             block.rect(METAL1, left_end, collector[0], right_end, collector[1])
             block.rect(METAL2, left_end, emitter[0], right_end, emitter[1])
             for gap, tracks in ((left_gap, LEFT_TRACKS), (right_gap, RIGHT_TRACKS)):
-                block.tap("c2", gap + tracks["c2"], collector_y)
+                block.tap("q2c", gap + tracks["q2c"], collector_y)
                 block.tap("e2", gap + tracks["e2"], y, bottom="Metal2")
             continue
 
         # Middle row: Q2 pair, Q1 pair, Q2 pair, each out to its own tracks
         q1_right = centre_x[Q1_COLUMNS[1]]
-        block.rect(METAL1, left_end, collector[0], left_gap + LEFT_TRACKS["c2"] + 0.35, collector[1])
+        block.rect(METAL1, left_end, collector[0], left_gap + LEFT_TRACKS["q2c"] + 0.35, collector[1])
         block.rect(METAL2, left_end, emitter[0], left_gap + LEFT_TRACKS["e2"] + 0.35, emitter[1])
-        block.rect(METAL1, left_gap + LEFT_TRACKS["c1"] - 0.35, collector[0], q1_right + NPN_BAR_SPAN[1], collector[1])
+        block.rect(METAL1, left_gap + LEFT_TRACKS["q1c"] - 0.35, collector[0], q1_right + NPN_BAR_SPAN[1], collector[1])
         block.rect(METAL2, left_gap + LEFT_TRACKS["et"] - 0.35, emitter[0], q1_right - NPN_BAR_SPAN[0], emitter[1])
-        block.rect(METAL1, right_gap + RIGHT_TRACKS["c2"] - 0.35, collector[0], right_end, collector[1])
+        block.rect(METAL1, right_gap + RIGHT_TRACKS["q2c"] - 0.35, collector[0], right_end, collector[1])
         block.rect(METAL2, right_gap + RIGHT_TRACKS["e2"] - 0.35, emitter[0], right_end, emitter[1])
-        block.tap("c2", left_gap + LEFT_TRACKS["c2"], collector_y)
+        block.tap("q2c", left_gap + LEFT_TRACKS["q2c"], collector_y)
         block.tap("e2", left_gap + LEFT_TRACKS["e2"], y, bottom="Metal2")
-        block.tap("c1", left_gap + LEFT_TRACKS["c1"], collector_y)
+        block.tap("q1c", left_gap + LEFT_TRACKS["q1c"], collector_y)
         block.tap("et", left_gap + LEFT_TRACKS["et"], y, bottom="Metal2")
-        block.tap("c2", right_gap + RIGHT_TRACKS["c2"], collector_y)
+        block.tap("q2c", right_gap + RIGHT_TRACKS["q2c"], collector_y)
         block.tap("e2", right_gap + RIGHT_TRACKS["e2"], y, bottom="Metal2")
 
     # Substrate tie row under the array
     right = centre_x[-1] + NPN_BOX[2]
-    block.place(block.pcell("ptap1", w=f"{right - x0:.2f}u", l="0.78u"), x0, tie_y)
-    block.rect(METAL1, x0, tie_y + 0.14, right, tie_y + 0.64)
-    block.tap("vss", centre_x[0], tie_y + 0.39)
+    block.place(block.pcell("ptap1", w=f"{right - x0:.2f}u", l="0.78u"), x0, TIE_Y)
+    block.rect(METAL1, x0, TIE_Y + 0.14, right, TIE_Y + 0.64)
+    block.tap("vss", centre_x[0], TIE_Y + 0.39)
     return right
+
+
+# =============================================================================
+# Collector cascodes
+# =============================================================================
+def draw_cascodes(block, x0, array_right):
+    """The pair from x0, with its ties and its Metal4 runs."""
+    right, _ = draw_group(block, "n", x0 + 2.5, CASCODE_Y, CASCODES, sign=-1)
+    right += 1.0
+    height = max(w for _, w, *_ in CASCODES)
+    block.rect(THICK_OXIDE, x0 + 0.2, CASCODE_Y + 2.6, right, CASCODE_Y - height - 2.5)
+    block.place(block.pcell("ptap1", w=f"{right - x0:.2f}u", l="0.78u"), x0, TIE_Y)
+    block.rect(METAL1, array_right, TIE_Y + 0.14, right, TIE_Y + 0.64)
+
+    for net in ABOVE:
+        points = block.above[net]
+
+        # Taps in one column, such as a collector track in the array
+        for column in sorted({x for x, _ in points}):
+            ys = [y for x, y in points if x == column]
+            if len(ys) > 1:
+                box = db.DBox(column - DROP_WIDTH / 2, min(ys), column + DROP_WIDTH / 2, max(ys))
+                block.rect(METAL3, box.left, box.bottom, box.right, box.top)
+                block.pads["Metal3"].append((net, box))
+
+        # The pair's own tap is the last. The run leaves the rightmost and
+        # lowest of the others horizontally, then turns to the pair.
+        x_end, y_end = points[-1]
+        x_far, y_far = max(points[:-1], key=lambda point: (point[0], -point[1]))
+        block.via_net(x_far, y_far, "Metal3", "Metal4", net)
+        block.via_net(x_end, y_end, "Metal3", "Metal4", net)
+        across = db.DBox(min(x_far, x_end) - DROP_WIDTH / 2, y_far - DROP_WIDTH / 2,
+                         max(x_far, x_end) + DROP_WIDTH / 2, y_far + DROP_WIDTH / 2)
+        along = db.DBox(x_end - DROP_WIDTH / 2, min(y_far, y_end), x_end + DROP_WIDTH / 2, max(y_far, y_end))
+        for box in (across, along):
+            block.rect(METAL4, box.left, box.bottom, box.right, box.top)
+            block.pads["Metal4"].append((net, box))
+        if net in PROBES:
+            block.label("Metal3", net, x_end, y_end)
 
 
 # =============================================================================
@@ -560,12 +617,13 @@ def build(tracks):
     """The whole block with room for the given number of channel tracks."""
     block = Startup()
 
-    # Upper band: resistor field under the caps, then the npn array
+    # Upper band: resistor field under the caps, then the npn array and the cascodes
     x = FIELD_LEFT
     for name, material, l, count, nodes, phase in CHAINS:
         x = draw_chain(block, x, material, l, count, nodes, phase) + CHAIN_GAP
     caps_right = draw_caps(block)
-    draw_array(block, max(x - CHAIN_GAP, caps_right) + ARRAY_GAP)
+    array_right = draw_array(block, max(x - CHAIN_GAP, caps_right) + ARRAY_GAP)
+    draw_cascodes(block, array_right + CASCODE_GAP, array_right)
 
     # Tiers below the channel
     y_first = -1.0

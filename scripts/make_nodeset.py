@@ -53,7 +53,7 @@ CORE_NETS = {"q1c", "q2c", "q3col", "e2", "e3", "c2"}
 # Likewise inside the start-up block, whose drawn layout labels these nets
 START = "xdut.xloop.xstart."
 START_NETS = {"reset", "enable", "ok", "tm", "settle", "inj", "cmp", "b", "low", "drop",
-              "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "n2", "et", "e2", "notrdy"}
+              "injb", "resetb", "done", "tmb", "rdrop", "c1", "c2", "q1c", "q2c", "n2", "et", "e2", "notrdy"}
 
 
 def final_state(raw):

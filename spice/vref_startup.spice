@@ -62,8 +62,8 @@ xnoinj  enable  reset   vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p 
 * plus the PTAT drop across the tail, about 1.2 V, so both thresholds hold
 * within about 0.25 V over the corners. Below the trip Q2's units take
 * more current than Q1; above it the drop on the emitter chain reverses that.
-* Each collector has its own PMOS diode so neither npn saturates, and the
-* two currents are compared through half-size copies.
+* Each collector has its own PMOS diode, and the two currents are compared
+* through half-size copies.
 * The divider draws 0.13 uA at 3.3 V (typ). Its last 3 segments are shorted
 * while the supply is low, about 80 mV of hysteresis; the comparator's own
 * delay adds to it on a moving supply.
@@ -138,24 +138,31 @@ xmhys   bh      low     vss   vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p 
 * Q1 (2 units) and Q2 (16 units) at 70 nA a side at the trip; tail and
 * emitter chains of one rhigh. With one Q1 unit the 10 % area mismatch of a
 * single npn13G2 spread the rising threshold over 0.4 V.
-xq1_1   c1      b       et    vss  npn13G2 Nx=1 selft=0
-xq1_2   c1      b       et    vss  npn13G2 Nx=1 selft=0
-xq2_1   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_2   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_3   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_4   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_5   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_6   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_7   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_8   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_9   c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_10  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_11  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_12  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_13  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_14  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_15  c2      b       e2    vss  npn13G2 Nx=1 selft=0
-xq2_16  c2      b       e2    vss  npn13G2 Nx=1 selft=0
+xq1_1   q1c     b       et    vss  npn13G2 Nx=1 selft=0
+xq1_2   q1c     b       et    vss  npn13G2 Nx=1 selft=0
+xq2_1   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_2   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_3   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_4   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_5   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_6   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_7   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_8   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_9   q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_10  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_11  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_12  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_13  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_14  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_15  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+xq2_16  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
+
+* Collector cascodes on a tap 17 segments above b. VCE stays at 0.16 V or
+* more at the trip, where a lower tap moved the falling threshold at ss and
+* 125 C, and under 1.0 V at 3.6 V and -40 C, where the tap lags a 1 us
+* falling edge.
+xcas1   c1      rdt10   q1c   vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xcas2   c2      rdt10   q2c   vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xrem1   e2   rem1 vss rhigh w=0.5u l=120u
 xrem2   rem1 rem2 vss rhigh w=0.5u l=120u
 xrem3   rem2 et   vss rhigh w=0.5u l=120u

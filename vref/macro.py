@@ -25,8 +25,10 @@ JUMP_V      = 1e-3
 MIRROR_NETS = ("ec", "ng", "vss")
 EC          = "v(xdut.xloop.xcurv.ec)"
 
-# Collector and emitter of Q1, Q2, Q3 and the Qc group
-VCE_PAIRS = (("xcore.q1c", "e"), ("xcore.q2c", "xcore.e2"), ("xcore.q3col", "xcore.e3"), ("xcurv.qc", "xcurv.ec"))
+# Collector and emitter of every npn13G2: the core's Q1, Q2 and Q3, the Qc group,
+# and the supply monitor's Q1 and Q2
+VCE_PAIRS = (("xcore.q1c", "e"), ("xcore.q2c", "xcore.e2"), ("xcore.q3col", "xcore.e3"), ("xcurv.qc", "xcurv.ec"),
+             ("xstart.q1c", "xstart.et"), ("xstart.q2c", "xstart.e2"))
 VCE_NODES = " ".join(f"v(xdut.xloop.{collector}) v(xdut.xloop.{emitter})" for collector, emitter in VCE_PAIRS)
 
 CIRCUIT = """
