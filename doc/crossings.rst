@@ -1096,15 +1096,63 @@ met, as listed below.
 The runs were ``signoff sim signoff/vref.toml ramp10us --corner CORNER
 --samples 40 --seed 3000 -j 1 --out build/cross5/seed_r10_CORNER``.
 
-7 Open points
+7 Monitor VCE at 3.6 V and -40 C
+--------------------------------
+
+Once the supply monitor's npn13G2 had their collector cascodes (Design
+failures, section 41), the benches that carry the VCE rows were run once,
+outside CI, at 3.6 V and -40 C with ff transistors and bcs passives
+(fast_cold) and with ss transistors and wcs passives, with the netlists of
+signoff/vref.toml (start-up block on its schematic). The figure is the
+highest VCE of every npn13G2, the monitor's Q1 and Q2 included. The results
+are listed below (commit 627bc38).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Bench
+     - Limit (V)
+     - ff, 3.6 V, -40 C
+     - ss, 3.6 V, -40 C
+     - Run
+   * - overshoot (10 us and 100 us ramps, dips to 1.5 and 2.0 V)
+     - at most 1.2
+     - 0.875
+     - 0.890
+     - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at temp=-40`` and ``--corner slow_cold --at vdd=3.6``
+   * - ramp1us
+     - at most 1.2
+     - 0.808
+     - 0.779
+     - ``signoff sim signoff/vref.toml ramp1us`` at the same two settings
+   * - brownout_fast_short (dips to 0 to 2.5 V, 1 us edges, held 2 us)
+     - at most 1.2
+     - 0.964
+     - 0.902
+     - ``signoff sim signoff/vref.toml brownout_fast_short`` at the same two settings
+
+With the start-up block extracted as well (a configuration of the start-up
+block's netlists with the ramp1us bench added, not committed), the 1 us
+ramp gives 0.844 V at ff, 3.6 V, -40 C, 0.779 V at ss, 3.6 V, -40 C and
+0.677 V at typ. The monitor's highest figures come on the falling edges of
+the dips, where the cascodes' gate tap lags the supply. The trim bench at ss,
+3.6 V found no operating point, on 4 samples and at the nominal sample,
+and the circuit of commit 0b273e4, before the cascodes, fails the same way
+at the nominal sample, on the core's npn13G2 x206 as in Design failures,
+section 40. Its sweep's VCE at 3.6 V and -40 C is therefore held only by
+the fast_hot rows of CI, whose sweep reaches -40 C at 3.6 V with ff.
+
+8 Open points
 -------------
 
 The crossing runs leave these points open:
 
 1. Start-up and overshoot were not run at the two passive crossings, because
    ``--at`` can't reach them and only the function testbench was run there.
-2. The whole circuit was not run at slow_cold_high, and the bias, curvature
-   and trim testbenches were not run there. Nor were the trim and
+2. The whole circuit was run at slow_cold_high only for the VCE rows of
+   section 7, where the trim bench found no operating point, and the bias,
+   curvature and trim block testbenches were not run there. Nor were the trim and
    temperature, codes, supply, PSRR, loop and offset start-up benches, or any
    mismatch sample, run at any crossing.
 3. One of the 120 further samples at slow_cold (10000059) failed to

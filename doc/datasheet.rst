@@ -109,7 +109,9 @@ of least drift. The ladder is graded so that each code moves VREF by
 The start-up block contains a supply monitor. A bandgap comparator of
 npn13G2 (two units against sixteen, in Brokaw form) compares a rhigh divider
 of VDD with about 1.2 V, so its thresholds stay within a few hundred
-millivolts over process, temperature and mismatch. Below the falling
+millivolts over process, temperature and mismatch. Its collectors are held
+by hv NMOS cascodes whose gates sit on a tap of the same divider, so their
+VCE stays under 1.2 V from the trip up to 3.6 V. Below the falling
 threshold the reset is asserted: VREF is pulled to VSS, M6's gate is held at
 VDD and the injector is off. The reset lets go 2 to 5 us after the supply
 passes the rising threshold, timed by 1.0 MOhm of rppd into 5 pF, and any
@@ -485,7 +487,7 @@ ABBA quad in the core. The matching of the other blocks is listed below.
        rhigh trickle as 72 straight segments of 100 um
    * - vref_startup
      - the monitor's npn13G2 as a 3 by 6 array with Q1's two units in the
-       middle; every resistor chain (pull-up, divider, emitter and tail,
+       middle, its collector cascodes beside it; every resistor chain (pull-up, divider, emitter and tail,
        READY delay in rhigh, stretch in rppd) as straight equal segments
        side by side, with the four MIM capacitors over them; the
        comparator's mirrors as matched rows; the MOS devices in three tiers

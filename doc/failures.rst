@@ -831,3 +831,28 @@ threshold bench (120 samples) and the 10 us ramp at slow_cold (40 samples)
 ran every sample of seed 7, with figures inside those of CI's seeds. The
 operating point at fast_hot is the fragile one of note 11; no fix has been
 tried yet, and the trim rows at fast_hot stand met on CI's seeds only.
+
+41 Supply monitor's npn13G2 above 1.2 V VCE
+-------------------------------------------
+
+The monitor's collectors sat on PMOS diodes from VDD, with its bases on the
+rhigh divider of VDD, so its VCE rose with the supply: 1.16 V settled at
+3.3 V, 1.32 V over the overshoot bench's ramps and dips at typ and 1.50 V
+on the 1 us ramp (the project's benches with the monitor added to their
+VCE figures, old circuit), and up to 1.66 V on a 1 us ramp at ff, 3.6 V,
+-40 C with the blocks extracted. No VCE row measured the monitor, because
+the rows predate it and named the core's npns alone.
+
+Every VCE row now takes the monitor's Q1 and Q2, with new rows on the 1 us
+ramp and the four brown-out grids. Each collector gained an hv NMOS cascode
+whose gate sits on the divider, 17 segments above the base. The tap was
+chosen on the start-up block alone over a 2 ms triangle to 3.6 V and a
+1 us ramp with a dip to 0 V (scratch runs). At 16 segments VCE at the trip
+fell to 0.13 V at ss and 125 C, and the falling threshold moved 24 mV;
+at 24 segments VCE reached 1.04 V at typ on the 1 us edges, where the tap
+lags a falling supply. At 17 segments the thresholds move by 12 mV at most
+(ss, 125 C) against the old circuit. In the whole circuit the highest VCE
+of any npn13G2 is then 0.68 V on the 1 us ramp at typ, and at 3.6 V and
+-40 C 0.81 V there at ff (0.84 V with the start-up block extracted),
+0.89 V over the overshoot bench's cases and 0.96 V over the grid's dips
+with 1 us edges held 2 us (runs named in the crossing runs, section 7).

@@ -170,7 +170,7 @@ BLOCK.area_um2 figures from each block's configuration (CI run of commit 7df7ba2
 | vref_curv | Qc's 64 units in an 8 by 8 array with a ring of 28 dummies of Nx = 4, R3 and R4 as equal segments with dummies, ec mirror in one row (O O D O O) | 146.4 by 115.7 | 16,939 |
 | vref_bias | Q3 mirror as one PMOS row with dummies, rhigh trickle as 72 straight segments | 50.0 by 119.9 | 5,996 |
 | vref_trim | 31 graded segments in ladder order in one row with dummies, each switch over the taps it selects, bit buffers at the pins | 188.7 by 23.4 | 4,413 |
-| vref_startup | monitor npns as a 3 by 6 array with Q1 in the middle, every resistor chain as straight segments with the MIM capacitors over them (READY's reaching past the field), matched mirror rows, MOS devices in three tiers below a channel, the comparator's output run apart from the channel | 210.0 by 198.7 | 41,711 |
+| vref_startup | monitor npns as a 3 by 6 array with Q1 in the middle and their collector cascodes beside it, every resistor chain as straight segments with the MIM capacitors over them (READY's reaching past the field), matched mirror rows, MOS devices in three tiers below a channel, the comparator's output run apart from the channel | 210.0 by 198.7 | 41,711 |
 
 The blocks add up to 143,983 um2 (0.144 mm2), over the 0.11 mm2 budget of
 the drawn macro, whose ring and routes come with its assembly. The start-up
