@@ -110,8 +110,9 @@ The start-up block contains a supply monitor. A bandgap comparator of
 npn13G2 (two units against sixteen, in Brokaw form) compares a rhigh divider
 of VDD with about 1.2 V, so its thresholds stay within a few hundred
 millivolts over process, temperature and mismatch. Its collectors are held
-by hv NMOS cascodes whose gates sit on a tap of the same divider, so their
-VCE stays under 1.2 V from the trip up to 3.6 V. Below the falling
+by hv NMOS cascodes whose gates sit on a tap of the same divider, which a
+capacitor to VDD keeps in step with fast supply edges, so their VCE stays
+under 1.2 V from the trip up to 3.6 V. Below the falling
 threshold the reset is asserted: VREF is pulled to VSS, M6's gate is held at
 VDD and the injector is off. The reset lets go 2 to 5 us after the supply
 passes the rising threshold, timed by 1.0 MOhm of rppd into 5 pF, and any

@@ -497,7 +497,8 @@ hold times and edges were run with the blocks extracted.
      - The supply monitor's npn13G2 reached 1.35 V VCE at typ and 1.66 V on
        a 1 us ramp at ff, 3.6 V, -40 C; no VCE row measured them.
      - serious
-     - Collector cascodes on a divider tap (failure note 41).
+     - Collector cascodes on a divider tap with a capacitor to VDD
+       (failure note 41).
      - Every npn_vce row.
 
 9 Review of the plan of the brown-out reset

@@ -849,10 +849,17 @@ whose gate sits on the divider, 17 segments above the base. The tap was
 chosen on the start-up block alone over a 2 ms triangle to 3.6 V and a
 1 us ramp with a dip to 0 V (scratch runs). At 16 segments VCE at the trip
 fell to 0.13 V at ss and 125 C, and the falling threshold moved 24 mV;
-at 24 segments VCE reached 1.04 V at typ on the 1 us edges, where the tap
-lags a falling supply. At 17 segments the thresholds move by 12 mV at most
-(ss, 125 C) against the old circuit. In the whole circuit the highest VCE
-of any npn13G2 is then 0.68 V on the 1 us ramp at typ, and at 3.6 V and
--40 C 0.81 V there at ff (0.84 V with the start-up block extracted),
-0.89 V over the overshoot bench's cases and 0.96 V over the grid's dips
-with 1 us edges held 2 us (runs named in the crossing runs, section 7).
+at 24 segments VCE reached 1.04 V at typ on the 1 us edges. At 17
+segments the thresholds move by 12 mV at most (ss, 125 C).
+
+The CI run of commit 2090a64 then missed ramp_1us_settle at slow_cold:
+VREF was 2.41 % low 20 us after the 1 us ramp, against 0.11 % before. The
+tap, a node of the 20 MOhm divider loaded by the cascodes' gates, lagged
+the ramp by about a microsecond, the collectors took their current late,
+and the reset let go 5.6 us after the ramp began against 4.3 us without the
+cascodes (start-up block alone). A 250 fF MIM capacitor from VDD to the tap
+makes it follow fast edges: the release comes at 4.3 us again, the 1 us
+ramp settles to 0.13 % at slow_cold, and on falling edges the tap no longer
+holds the collectors up, so the monitor's highest VCE on the 1 us edges
+falls from 0.91 to 0.65 V at slow_cold (start-up block alone). The whole
+circuit's figures at 3.6 V and -40 C are in the crossing runs, section 7.

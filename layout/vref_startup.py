@@ -40,11 +40,11 @@ FIELD_BOTTOM  = 3.0         # lower end of the bodies
 # -----------------------------------------------------------------------------
 # MIM capacitors
 # -----------------------------------------------------------------------------
-# Two columns over the resistor field; only Metal1 and Metal3 run under
-# them. xcrd reaches past the field's right end, so the npn array starts
-# right of its tabs. Plates of one net abut, others keep PLATE_GAP between
-# their Metal5. Every unit has its TopMetal1 tab and its Metal5 tab at its
-# right edge.
+# The table's units stand in two columns over the resistor field; only
+# Metal1 and Metal3 run under them. xcrd reaches past the field's right end,
+# so the npn array starts right of its tabs. Plates of one net abut, others
+# keep PLATE_GAP between their Metal5. Every unit has its TopMetal1 tab and
+# its Metal5 tab at its right edge.
 #   name    size (um)  column  top net   bottom net
 CAPS = [
     ("xct",  57.7, 0, "tm",     "vss"),
@@ -59,6 +59,14 @@ PLATE_EDGE  = 0.6
 TOP_VIA_X   = 2.2           # MIM edge to the top-plate via
 BOTTOM_VIA_X = 3.3          # MIM edge to the bottom-plate via
 TAB_HALF    = 0.85
+
+# xctap stands over the cascodes, right of their rdt10 run. Its Metal5 plate
+# reaches back over the run for a via, so the tap gains no wiring of its own,
+# and its vdd drop passes right of the pair.
+#   name       size (um)  top net  bottom net
+TAP_CAP     = ("xctap", 13.0, "vdd", "rdt10")
+TAP_CAP_RUN = 2.0           # rdt10 run to the MIM left edge
+TAP_CAP_Y   = 21.0          # MIM bottom edge, above the pair's thick oxide
 
 # -----------------------------------------------------------------------------
 # npn array
@@ -346,11 +354,7 @@ def draw_caps(block):
         block.place(block.pcell("cmim", w=f"{size}u", l=f"{size}u"), x0, y0)
         right = x0 + size
 
-        # Top plate, a TopMetal1 tab past the Metal5 plate
-        x_top, y_top = right + TOP_VIA_X, y0 + size / 2 + 3.0
-        block.rect(TOP_METAL1, right - 3.0, y_top - TAB_HALF, x_top + 0.82, y_top + TAB_HALF)
-        block.via_net(x_top, y_top, "Metal3", "TopMetal1", top)
-        block.tap(top, x_top, y_top, bottom="Metal3")
+        draw_top_tab(block, right, y0, size, top)
 
         # Bottom plate, a Metal5 tab below the top one
         x_bottom, y_bottom = right + BOTTOM_VIA_X, y0 + size / 2 - 3.0
@@ -362,6 +366,28 @@ def draw_caps(block):
         previous[column] = bottom
         edge = max(edge, x_bottom + 0.35)
     return edge
+
+
+def draw_top_tab(block, right, y0, size, net):
+    """The top plate's TopMetal1 tab past the Metal5 plate, tapped in Metal3."""
+    x_top, y_top = right + TOP_VIA_X, y0 + size / 2 + 3.0
+    block.rect(TOP_METAL1, right - 3.0, y_top - TAB_HALF, x_top + 0.82, y_top + TAB_HALF)
+    block.via_net(x_top, y_top, "Metal3", "TopMetal1", net)
+    block.tap(net, x_top, y_top, bottom="Metal3")
+
+
+def draw_tap_cap(block):
+    """xctap right of the cascodes' rdt10 run, its plate joined to the run."""
+    name, size, top, bottom = TAP_CAP
+    x_run = block.above[bottom][-1][0]
+    x0, y0 = x_run + TAP_CAP_RUN, TAP_CAP_Y
+    block.place(block.pcell("cmim", w=f"{size}u", l=f"{size}u"), x0, y0)
+    draw_top_tab(block, x0 + size, y0, size, top)
+
+    # Bottom plate, a Metal5 tab back over the run
+    y_bottom = y0 + size / 2
+    block.rect(METAL5, x_run - 0.35, y_bottom - 0.35, x0 - PLATE_EDGE + 0.5, y_bottom + 0.35)
+    block.via_net(x_run, y_bottom, "Metal4", "Metal5", bottom)
 
 
 # =============================================================================
@@ -617,13 +643,14 @@ def build(tracks):
     """The whole block with room for the given number of channel tracks."""
     block = Startup()
 
-    # Upper band: resistor field under the caps, then the npn array and the cascodes
+    # Upper band: resistor field under the caps, then the npn array, the cascodes and xctap
     x = FIELD_LEFT
     for name, material, l, count, nodes, phase in CHAINS:
         x = draw_chain(block, x, material, l, count, nodes, phase) + CHAIN_GAP
     caps_right = draw_caps(block)
     array_right = draw_array(block, max(x - CHAIN_GAP, caps_right) + ARRAY_GAP)
     draw_cascodes(block, array_right + CASCODE_GAP, array_right)
+    draw_tap_cap(block)
 
     # Tiers below the channel
     y_first = -1.0

@@ -159,8 +159,11 @@ xq2_16  q2c     b       e2    vss  npn13G2 Nx=1 selft=0
 
 * Collector cascodes on a tap 17 segments above b. VCE stays at 0.16 V or
 * more at the trip, where a lower tap moved the falling threshold at ss and
-* 125 C, and under 1.0 V at 3.6 V and -40 C, where the tap lags a 1 us
-* falling edge.
+* 125 C, and under 1.0 V at 3.6 V and -40 C. The tap's capacitor to VDD
+* makes it follow fast supply edges, so that the comparator decides as soon
+* after a 1 us ramp as without the cascodes, and a falling edge takes the
+* collectors down with it.
+xctap   vdd     rdt10   cap_cmim w=13u l=13u
 xcas1   c1      rdt10   q1c   vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xcas2   c2      rdt10   q2c   vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xrem1   e2   rem1 vss rhigh w=0.5u l=120u
