@@ -1105,7 +1105,7 @@ outside CI, at 3.6 V and -40 C with ff transistors and bcs passives
 (fast_cold) and with ss transistors and wcs passives, with the netlists of
 signoff/vref.toml (start-up block on its schematic). The figure is the
 highest VCE of every npn13G2, the monitor's Q1 and Q2 included. The results
-are listed below (commit 627bc38).
+are listed below (commit 6b16862).
 
 .. list-table::
    :header-rows: 1
@@ -1118,30 +1118,31 @@ are listed below (commit 627bc38).
      - Run
    * - overshoot (10 us and 100 us ramps, dips to 1.5 and 2.0 V)
      - at most 1.2
-     - 0.875
-     - 0.890
+     - 0.784
+     - 0.785
      - ``signoff sim signoff/vref.toml overshoot --corner fast_hot --at temp=-40`` and ``--corner slow_cold --at vdd=3.6``
    * - ramp1us
      - at most 1.2
-     - 0.808
+     - 0.775
      - 0.779
      - ``signoff sim signoff/vref.toml ramp1us`` at the same two settings
    * - brownout_fast_short (dips to 0 to 2.5 V, 1 us edges, held 2 us)
      - at most 1.2
-     - 0.964
-     - 0.902
+     - 0.784
+     - 0.786
      - ``signoff sim signoff/vref.toml brownout_fast_short`` at the same two settings
 
-With the start-up block extracted as well (a configuration of the start-up
-block's netlists with the ramp1us bench added, not committed), the 1 us
-ramp gives 0.844 V at ff, 3.6 V, -40 C, 0.779 V at ss, 3.6 V, -40 C and
-0.677 V at typ. The monitor's highest figures come on the falling edges of
-the dips, where the cascodes' gate tap lags the supply. The trim bench at ss,
-3.6 V found no operating point, on 4 samples and at the nominal sample,
-and the circuit of commit 0b273e4, before the cascodes, fails the same way
-at the nominal sample, on the core's npn13G2 x206 as in Design failures,
-section 40. Its sweep's VCE at 3.6 V and -40 C is therefore held only by
-the fast_hot rows of CI, whose sweep reaches -40 C at 3.6 V with ff.
+In the overshoot and 1 us ramp runs the highest figure is the core's Q3.
+The monitor's own highest VCE over the overshoot bench's six cases is
+0.74 V at ff and 0.67 V at ss. With the start-up block extracted as well (a configuration of
+the start-up block's netlists with the ramp1us bench added, not committed),
+the 1 us ramp gives 0.785 V at ff, 3.6 V, -40 C. The trim bench at ss,
+3.6 V found no operating point, on 4 samples and at the nominal sample
+(commit 2090a64), and the circuit of commit 0b273e4, before the cascodes,
+fails the same way at the nominal sample, on the core's npn13G2 x206 as in
+Design failures, section 40. Its sweep's VCE at 3.6 V and -40 C is
+therefore held only by the fast_hot rows of CI, whose sweep reaches -40 C
+at 3.6 V with ff.
 
 8 Open points
 -------------

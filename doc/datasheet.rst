@@ -770,7 +770,9 @@ below with the stretch rows that miss their bounds (CI run named in section
        figures of the READY error rows.
    * - Trim bench on other seeds
      - With seed 7, 1 of 40 samples at fast_hot finds no operating point
-       (note 40); CI's seeds run every sample.
+       (note 40), and so did slow_cold sample 1 of CI's seeds while the
+       cascode tap's capacitor shifted the mismatch draws (note 42); CI's
+       seeds run every sample with it listed last.
    * - Start-up after the reset's release at slow_cold
      - 14.3 to 16.0 us against 10 us (startup_after_release; note 27).
    * - READY when VREF is forced below its final value

@@ -863,3 +863,22 @@ ramp settles to 0.13 % at slow_cold, and on falling edges the tap no longer
 holds the collectors up, so the monitor's highest VCE on the 1 us edges
 falls from 0.91 to 0.65 V at slow_cold (start-up block alone). The whole
 circuit's figures at 3.6 V and -40 C are in the crossing runs, section 7.
+
+42 Trim bench without an operating point after the tap capacitor
+----------------------------------------------------------------
+
+In the CI run of commit 6b16862, the first with the cascode tap's
+capacitor, slow_cold sample 1 of the trim bench found no operating point at
+its chosen code (11): gmin stepping, source stepping and the transient
+fallback failed, with the core's npn13G2 x206 named, as in note 40. Its
+DC circuit is that of commit 2090a64, whose run solved every sample. The
+kit's cap_cmim draws an area mismatch of its own, so the capacitor, listed
+beside the cascodes, shifted the mismatch draws of every device after it,
+and sample 1 became another sample. With the capacitor listed last in the
+start-up block, the same deck solves sample 1 directly. Two attempts at the
+operating point itself failed on that sample: a 1 TOhm shunt on every node
+(option rshunt) and 1000 Newton iterations (option itl1), and three
+settings of the transient fallback (option optran with steps of 10 ns to
+1 us and supply ramps of 0 to 100 us) failed too. The operating point at a
+changed code stays fragile for some mismatch draws, and the trim bench's
+fix is open.
