@@ -483,6 +483,8 @@ hold times and edges were run with the blocks extracted.
        commit d848286 took 33 min and 13,026 CPU-seconds, still above the
        30 min and 12,000 s aims; open. Two thirds of a run's time goes into
        evaluating the devices, so fewer time points help less than hoped.
+       The CI run of commit 6b16862 took 73 min and 30,061 CPU-seconds,
+       for reasons not yet found (README, section 5).
      - The CPU time that .ci/run prints for make test.
    * - U3
      - The circuit faults patched only schematics of drawn blocks, so only

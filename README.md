@@ -120,18 +120,23 @@ The rows of the specification are summarised below.
 | VREF at mid code against VR0, bias block extracted, every corner (signoff/vref_bias.toml) | at least -1.5, at most 1.5 | 0.57437 | % | slow_cold | met | extracted bias block |
 | VREF at mid code against VR0, start-up circuit extracted, every corner (signoff/vref_startup.toml) | at least -1.5, at most 1.5 | 0.57436 | % | slow_cold | met | extracted start-up circuit |
 
-The brown-out reset closes the short-dip overshoot: every dip of the grid
-(0 to 2.5 V, held 2 us and 100 us, 1 us and 10 us edges) stays at most
-3.69 % above its value before the dip at every corner, and within 0.04 %
-20 us after the return. The monitor's thresholds are 2.07 to 2.63 V rising
-and 1.88 to 2.47 V falling over 120 samples, its hysteresis 147 to 198 mV,
-its stretch 2.27 to 3.49 us, and it adds 0.85 uA at most (0.90 uA with
-the current bench's later, larger stand-in for the op-amp's mirror, in a
-scratch run; design review R4). READY rises 8.0
-to 23.7 us after a 10 us ramp, its edge takes 60 ns at most into 50 fF,
-and, with the start-up block on its schematic, VREF's error while READY
-is high stays under 0.01 % on the 1 us, 10 us and 1 ms ramps and on the
-restarts, the one after VREF is held at VDD included (failure note 36). Open, with their attempts in the design
+The brown-out reset closes the short-dip overshoot. In the CI run of
+commit 6b16862, the first with the monitor's collector cascodes, every dip
+of the grid (0 to 2.5 V, held 2 us and 100 us, 1 us and 10 us edges) stays
+at most 3.69 % above its value before the dip at every corner, and within
+0.03 % 20 us after the return. The monitor's thresholds are 2.08 to 2.63 V
+rising and 1.90 to 2.46 V falling over 120 samples, its hysteresis 149 to
+195 mV, its stretch 2.28 to 3.47 us, and it adds 0.90 uA at most. READY
+rises 8.0 to 23.8 us after a 10 us ramp, and its edge takes 60 ns at most
+into 50 fF. No npn13G2, the monitor's included, sees more than 0.78 V
+collector to emitter over the ramps, the dips and the grid (failure note
+41). That run's trim bench found no operating point on slow_cold sample 1,
+a mismatch draw that the tap capacitor's place in the netlist had shifted
+(note 42); the later commit lists the capacitor last and restores the
+earlier draws. In the CI run of commit d848286, with the start-up block on
+its schematic, VREF's error while READY is high stayed under 0.01 % on the
+1 us, 10 us and 1 ms ramps and on the restarts, the one after VREF is held
+at VDD included (failure note 36). Open, with their attempts in the design
 failures: V-shaped dips just below the falling threshold leave no reset
 and peak 5.03 % at slow_cold (note 28); READY stays high about 0.7 us into
 a dip to 2.0 V at slow_cold with VREF 2.42 % off (note 32); the start-up
@@ -247,7 +252,12 @@ signoff/vref.toml took 1,848 s of it. Its 120 trim samples and 120 runs of
 the 10 us ramp take 45 % of the benches' run time (run folders of that
 run), and in a run of the 10 us ramp two thirds of ngspice's time goes into
 evaluating the devices, among them 369 npn13G2
-instances (design review, U2).
+instances (design review, U2). The CI runs of commits 2090a64 and 6b16862
+on the same machine took 4,251 s and 4,386 s of wall time and 29,037 s and
+30,061 s of user CPU time, more than twice as much. A lone run of the 1 us
+ramp at slow_cold took 71 s on the circuit before the monitor's cascodes
+and on the circuit after them, while a trim sample took 31 to 39 s alone
+and 58 s on average inside CI; the cause of the growth is not yet found.
 
 ## 6 Files
 
