@@ -341,10 +341,8 @@ xrdy2n  ready   notrdy  vss   vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76
 * -----------------------------------------------------------------------------
 * Cascode tap capacitor
 * -----------------------------------------------------------------------------
-* Listed last, so that the devices before it keep their mismatch draws and
-* each sample stays the sample of earlier runs. In its place by the
-* cascodes it shifted the draws after it, and slow_cold sample 1 of the trim
-* bench then found no operating point at its chosen code (failure note 42).
+* Listed last, because cap_cmim draws an area mismatch of its own: here it
+* leaves the other devices' draws, and so each sample, as in earlier runs.
 xctap   vdd     rdt10   cap_cmim w=13u l=13u
 
 .ends vref_startup
